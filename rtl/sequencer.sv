@@ -5,24 +5,28 @@
 `timescale 1us/1ns
 
 module sequencer #(
-    parameter int SETTLE_CYCLES = 8,
-    parameter int SHUNT_CYCLES  = 64
+    parameter int SETTLE_CYCLES    = 8,
+    parameter int PRECHARGE_CYCLES = 8,
+    parameter int SHUNT_CYCLES     = 64
 ) (
     input  logic       ph1,
     input  logic       rst_n,
     input  logic       test,
     input  logic [3:0] code,
-    output logic       settle,
+    output logic       settle_n,
+    output logic       precharge_n,
     output logic       test_en,
     output logic       shunt,
     output logic [3:0] b
 );
 
     localparam int SETTLE_BITS = $clog2(SETTLE_CYCLES + 1);
+    localparam int PRECHARGE_BITS = $clog2(PRECHARGE_CYCLES + 1);
     localparam int SHUNT_BITS  = $clog2(SHUNT_CYCLES);
 
     logic [1:0]             test_sync;
     logic [SETTLE_BITS-1:0] settle_count;
+    logic [PRECHARGE_BITS-1:0] precharge_count;
     logic [SHUNT_BITS-1:0]  shunt_count;
     logic                   mode_change;
 
@@ -35,25 +39,37 @@ module sequencer #(
     assign mode_change = test_sync[1] != test_en;
 
     // settle window and mode, all outputs registered against glitches
+    // SETTLE and PRECHARGE leave active low, so that the state a simulator
+    // gives the flops before their first event asserts both.
     // The code stays at zero through SETTLE and for one cycle after it, so no
     // stage stores the carrier on its input capacitors when it is released.
+    // PRECHARGE holds the baseband low-passes fast until the demodulated
+    // baseline of the applied code has settled.
     always_ff @(posedge ph1 or negedge rst_n) begin
         if (!rst_n) begin
-            test_en      <= 1'b0;
-            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
-            settle       <= 1'b1;
-            b            <= 4'd0;
+            test_en         <= 1'b0;
+            settle_count    <= SETTLE_BITS'(SETTLE_CYCLES);
+            precharge_count <= PRECHARGE_BITS'(PRECHARGE_CYCLES);
+            settle_n        <= 1'b0;
+            precharge_n     <= 1'b0;
+            b               <= 4'd0;
         end else if (mode_change) begin
-            test_en      <= test_sync[1];
-            settle_count <= SETTLE_BITS'(SETTLE_CYCLES);
-            settle       <= 1'b1;
-            b            <= 4'd0;
+            test_en         <= test_sync[1];
+            settle_count    <= SETTLE_BITS'(SETTLE_CYCLES);
+            precharge_count <= PRECHARGE_BITS'(PRECHARGE_CYCLES);
+            settle_n        <= 1'b0;
+            precharge_n     <= 1'b0;
+            b               <= 4'd0;
         end else if (settle_count != 0) begin
-            settle_count <= settle_count - 1'b1;
-            settle       <= settle_count != 1;
-            b            <= 4'd0;
+            settle_count    <= settle_count - 1'b1;
+            settle_n        <= settle_count == 1;
+            b               <= 4'd0;
         end else begin
-            b            <= test_en ? 4'hf : code;
+            b               <= test_en ? 4'hf : code;
+            if (precharge_count != 0) begin
+                precharge_count <= precharge_count - 1'b1;
+                precharge_n     <= precharge_count == 1;
+            end
         end
     end
 

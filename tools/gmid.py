@@ -103,6 +103,12 @@ def run_sweep(device, corner):
 def tabulate(device, corner, data):
     """Rows of (L, gm/ID, ID/W, gds/ID, fT, VGS) on the gm/ID grid."""
     lengths = DEVICES[device]["lengths"]
+    data = np.asarray(data, dtype=float)
+    if data.ndim != 2 or data.shape[1] != 1 + 4 * len(lengths) or len(data) < 3:
+        raise ValueError(f"sweep of {device} {corner} has shape {data.shape}, "
+                         f"expected rows of {1 + 4 * len(lengths)} columns")
+    if not np.all(np.isfinite(data)):
+        raise ValueError(f"sweep of {device} {corner} holds non-finite values")
     vgs = np.abs(data[:, 0])
     rows = []
     for index, length in enumerate(lengths):

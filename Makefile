@@ -1,0 +1,54 @@
+# ==============================================================================
+# Makefile  DEVLA build, sign-off and main run
+# ==============================================================================
+
+PYTHON  ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
+
+.PHONY: all check chain pytest sizing clean
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+all: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: rtl/sequencer.sv
+	mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<
+
+# ------------------------------------------------------------------------------
+# Tests: sign-off of every configuration, open items, Python tests
+# ------------------------------------------------------------------------------
+check: all
+	@status=0; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending || status=1; \
+	echo "== pytest"; \
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests || status=1; \
+	exit $$status
+
+pytest:
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
+
+# ------------------------------------------------------------------------------
+# Main run: whole chain at typical, with its plot
+# ------------------------------------------------------------------------------
+chain: all
+	$(SIGNOFF) sim signoff/devla.toml chain --corner tt
+	$(PYTHON) tools/plot_chain.py $(CHAIN)/chain_waves.txt build/chain_tt.png
+	@echo "plot: build/chain_tt.png"
+
+# ------------------------------------------------------------------------------
+# Sizing tables
+# ------------------------------------------------------------------------------
+sizing:
+	$(PYTHON) tools/gmid.py --out doc/sizing
+
+clean:
+	rm -rf build

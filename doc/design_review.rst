@@ -1,0 +1,136 @@
+.. ==============================================================================
+.. design_review.rst  plan review findings and their coverage
+.. ==============================================================================
+
+DEVLA plan review
+=================
+
+1. Plan review
+--------------
+
+The plan was read against the specification for faults that can be shown by a
+concrete case: headroom, range, stability and start-up at the worst corner,
+sequences of the logic, and the CPU time of the longest run. The table below
+gives each finding, its severity, the fix taken and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The SC resistor may move 0.4 C dV per cycle instead of 0.1 C dV, which
+       puts each stage's high-pass near 3 Hz and the ECG gain below 39 dB.
+     - blocks ecg_gain
+     - The cell's charge per cycle and per volt is measured first, and Cf is
+       chosen from it for a high-pass at or below 0.8 Hz.
+     - sc_resistor bench, highpass and ecg benches
+   * - 2
+     - SETTLE released while the full-code carrier runs stores 6.75 mV on Cin,
+       and stage 2 clips for about 0.1 s.
+     - blocks chain, testmode
+     - The sequencer holds the code at 0 through SETTLE and applies it one PH1
+       cycle after release.
+     - chain, testmode and startup benches with the RTL in the loop; the
+       self-checking logic bench is not built yet
+   * - 3
+     - With one pole the respiration budget is 1 dB optimistic, and a 20 kHz
+       stage 2 starts test mode at -13%.
+     - blocks testmode_amplitude
+     - Stage 2 near 28 kHz with its pair at gm/ID 8 to 10, baseband corner
+       30 Hz.
+     - chain (resp_gain), testmode
+   * - 4
+     - The baseband follower rectifies the chopped ECG into about 1 mV at the I
+       output.
+     - blocks function rows
+     - Both low-passes compare 1:4 to 1:8 capacitively attenuated copies of
+       input and output.
+     - chain prints the I output's ECG feedthrough; function_largest_ecg
+   * - 5
+     - The carrier cuts the ECG low-pass's average gm to 29 to 46%.
+     - minor
+     - The same attenuation keeps the gm within a few percent.
+     - chain (ECG gain with the carrier at 20 Hz)
+   * - 6
+     - The chain run is too long for CI and too short for a 10 Hz baseband;
+       a 10 uV step is near the default reltol.
+     - blocks runs
+     - Baseband at 30 Hz with a boosted precharge, chain and testmode near
+       0.15 s at reltol 1e-4, minutes = 45 on the long benches.
+     - CI wall time in the README; the check of the step at reltol 1e-6 is
+       not run yet
+   * - 7
+     - The body model in parallel with the test network halves the baseline
+       and cuts the test step by 75%.
+     - blocks testmode_amplitude
+     - RA and LA are open in the testmode bench but for a probe capacitance.
+     - testmode bench
+   * - 8
+     - Junction leakage at 70 C is seven times the plan's budget, and the
+       default tolerances cannot resolve 0.1 fC per cycle.
+     - risks input_dc_shift
+     - Balanced N and P junctions on each input node, tight tolerances, and a
+       known-answer case of the charge measure.
+     - injection bench and its known-answer case
+   * - 9
+     - Carrier imbalance near the limit with 40 um2 units.
+     - risks carrier_imbalance
+     - References and the N-to-P transfer from at least 8 units, no lvt
+       devices in the mirrors.
+     - carrier bench, 30 samples
+   * - 10
+     - Two SC resistors give 7.3 uVrms from 0.5 to 150 Hz at Cin 10 pF.
+     - minor (stretch)
+     - Recorded as expected unmet unless Cin grows.
+     - noise bench
+
+A further claim, that off switches across Cf conduct picoamperes at the fast
+corner, was not upheld. Every switch at these nodes is off with its gate at a
+rail, so its channel current is negligible and only its junction leakage
+counts (finding 8).
+
+2. Second review
+----------------
+
+A second reading of the plan, with nothing simulated, raised the cases below.
+Each was checked by the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 30 36
+
+   * - #
+     - Case
+     - Fix
+     - Covered by
+   * - 1
+     - A differential-difference CMFB pair in stage 2 is fully steered by the
+       carrier (0.34 V per side) and the ECG, so its loop gain vanishes and a
+       small mismatch current walks the common mode into the rails.
+     - See section 3.
+     - See section 3.
+   * - 2
+     - Respiration resolution has no share for the carrier's amplitude noise
+       or the baseband follower's noise, and 22 ppm of the baseline is only
+       2.2 uV of slow gate noise.
+     - See section 3.
+     - See section 3.
+   * - 3
+     - A prediction of the test step from RA to LA with the switches in it
+       cancels a resistive switch out of the test-mode row.
+     - The testmode bench predicts delta R from the test network's resistors
+       alone at the same corner. The RA to LA step is printed only as a
+       diagnostic.
+     - testmode bench
+   * - 4
+     - With the SC switches held in one phase the SC resistors' 4kT/Req noise
+       is absent from .noise, so the ECG-band row reads only the amplifiers.
+     - The noise bench adds each SC resistor's 4kT/Req current, with the
+       measured Req, referred through Cin, and states that the sum is an
+       estimate.
+     - noise bench
