@@ -64,6 +64,10 @@ cioutn  ioutn   0  2p
 cqoutp  qoutp   0  2p
 cqoutn  qoutn   0  2p
 
+* The SC cells' middle nodes float between phases, so every node gets
+* 1e18 ohm to ground for the operating point.
+.option rshunt=1e18
+
 .control
 set num_threads=1
 * A charge tolerance of 1 pC cuts the time points at each carrier edge by

@@ -71,3 +71,131 @@ named, unless a note says otherwise.
    a zero baseline and the real baseline then settled at the 30 Hz corner. A
    separate PRECHARGE output stays asserted for 8 PH1 cycles after the code
    is applied.
+
+3. SC resistor
+--------------
+
+3.1 Charge per cycle
+   The sc_resistor bench holds 10 mV across two copies of the cell with
+   opposite signs and integrates the charge drawn over 10 PH1 cycles, so
+   the injection common to both cancels. In PH2 the series pair (0.5C)
+   charges to VA - VB while C3 and C4 are shorted. In PH1 the pair shares
+   its charge with C3 and C4 in parallel (2C) and keeps 0.1 C dV, so the
+   next PH2 recharges it by 0.4 C dV and Req = 2.5/(fC), not the 10/(fC) of
+   the reference thesis. A first 3.5 um unit (27.2 fF) moved 11.43 fF per
+   volt per cycle (0.42 C).
+
+3.2 Unit and Cf
+   With the 0.4 C transfer, a 25 fF unit and Cf = 1 pF put the high-pass
+   at 1.8 Hz. The unit is now a 2 um MIM square (9.52 fF with its
+   perimeter at tt), which the bench measures at 4.45 fF per volt per cycle
+   (0.468 C, switch parasitics add about 17%), so Req is 224 Gohm at tt,
+   198 Gohm at slow and 285 Gohm at fast. Cf is one 1.0 pF unit and Cin ten
+   of them, which gives 1/(2 pi Req Cf) of 0.71, 0.71 and 0.64 Hz. The
+   highpass bench reads 0.60 Hz at tt from the decay of a step, so the
+   cell moves about 15% less charge in the stage than on the bench. The
+   cause is not found yet.
+
+3.3 Bench tolerances
+   With abstol 1e-17 and chgtol 1e-20 the sc_resistor bench stopped at the
+   first phase edge (timestep too small), because abstol also bounds the
+   phase drivers' edge currents. It runs with abstol 1e-15, chgtol 1e-18,
+   reltol 1e-6 and gear integration, and the charge reads the same over a
+   later window. The injection bench uses the same settings.
+
+4. Preamplifier stages
+----------------------
+
+4.1 Mirror devices in different model bins
+   The stage currents first came out at 5.6 and 3.7 uA instead of 8.9 and
+   6 uA, because mirror devices of W 3 um and W 35 um fell in different
+   model bins. Every lvt mirror device is now at least 7.5 um wide, and
+   each CMFB diode is one unit of its sinks.
+
+4.2 CMFB offset
+   The CMFB pair at short L had unequal drain voltages and a 24 mV
+   systematic offset. A matching cascoded diode on the dump side and a
+   longer pair remove it.
+
+4.3 Stage-1 common-mode margin
+   The pole at the sinks' gates sat below the common-mode crossover and
+   left 8 degrees of margin. A cascoded CMFB diode with 500 nA of fixed
+   current lowers that node's impedance, and the margin is 60 degrees.
+
+4.4 Stage-2 open-loop gain
+   With the sources and sinks at about 0.1 V and lvt cascodes at L 0.5 um,
+   stage 2 had 43 dB of open-loop gain and the ECG gain lost about 1 dB.
+   The cascode bias was resized for about 0.15 V, the lvt cascodes are at L
+   2 um and the pair at L 1 um, which gives 60 dB at 10 Hz.
+
+4.5 Common mode high at the slow corner
+   A CMFB pair at gm/ID 6 needs about 0.85 V of VSG at ss and 0 C, which
+   pushed its tail into triode and the output common mode 50 to 80 mV
+   high. The pair is at gm/ID 15 and L 2 um.
+
+4.6 Operating point on the SC middle nodes
+   The first ecg run read 13.9 dB. The operating point failed on the SC
+   cells' floating middle nodes and fell back to a transient one, and the
+   capacitive common-mode sense kept a wrong charge. Every deck sets
+   rshunt to 1e18 ohm, and SETTLE also clears the common-mode sense
+   capacitors through transmission gates to both outputs. The same fault
+   at first left the ECG low-pass outputs near ground in the chain runs.
+
+4.7 Flicker noise of the sinks
+   The first noise estimate was 137 to 143 nV/rtHz at 9.5 kHz, about 85%
+   of it from the flicker noise of fifteen minimum NMOS sink units per
+   side. The sinks are five 1.2 by 16 um units per side and the input
+   pair four 70 by 0.5 um devices per side. The long sinks then sat in
+   triode at 0.18 V and halved the stage-1 bandwidth, so the cascode bias
+   is one 0.42 by 20 um diode at 200 nA, which leaves about 0.27 V across
+   the sinks.
+
+4.8 Stage-2 pair headroom
+   An lvt pair at gm/ID 8 to 10 leaves its tail under 0.1 V at 1.6 V with
+   VCM at 0.8 V. The pair runs in weak inversion with about 70 kohm of
+   res_high_po between its sources (gm R/2 near 1), which widens its
+   linear range. The resistor's spread is what moves stage 2's bandwidth by
+   about 10% over the corners, and stage 1 moves by +11% and -15%.
+
+5. Low-passes
+-------------
+
+5.1 Baseband drift from the input pseudo-resistor
+   At first the baseband output drifted by -16 mV per 50 ms at tt. The
+   input pseudo-resistor rectified the demodulator's dips at each carrier
+   edge and settled at a different rate from the output one, and any
+   difference between the two attenuated copies reaches the output
+   multiplied by seven. A 1.6 kHz RC (ten res_high_po segments of about
+   1 Mohm and 10 pF of MIM) now filters each input.
+
+5.2 Baseband input pair at the slow corner
+   The NMOS pair could not follow the N side at 0.55 V at ss, 0 C and
+   1.6 V, so the DC gain read 1.21 and the settled output was 94 mV off.
+   The pair is PMOS lvt (VSG about 0.37 V at slow) with NMOS mirror loads.
+
+5.3 Baseband attenuators removed
+   After 5.1 and 5.2 the output still crept by -0.28 mV per 50 ms at tt
+   and -1.26 mV at fast, because the attenuated copies start away from
+   their DC level after the operating point and recover at different
+   rates. The RC of 5.1 already removes the carrier ripple and the chopped
+   ECG ahead of the OTA, so the attenuators and pseudo-resistors were
+   removed. The OTA compares the filtered input with the output, and a
+   0.5 nA tail with 28 pF per side keeps the corner near 30 Hz. Drift is
+   now -0.04 mV per 50 ms at tt. This departs from the plan and is entered
+   in the review.
+
+5.4 Baseband noise
+   Flicker noise of the OTA, raised by the 1:8 attenuators, gave 211 uV
+   from 0.05 to 2 Hz. Without the attenuators and with a 32 um2 pair and
+   32 um2 loads it is 13.4 uV at tt (resp_noise bench), against the
+   10.5 uV that 0.1 ohm makes at the I output.
+
+6. Simulation cost
+------------------
+
+6.1 Time points at the carrier edges
+   The whole chain first took about 9.5 minutes per 20 ms at tt, with
+   about 90 time points at each PHC and PHQ edge, set by the charge
+   tolerance. chgtol at 1 pC cuts that by three. The chain and testmode
+   runs were also shortened by placing the two step windows one ECG period
+   apart, so that the ECG feedthrough cancels without 50 ms windows.

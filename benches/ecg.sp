@@ -1,0 +1,93 @@
+ecg: ECG gain at 10 Hz, preamplifier input to ECG output
+* ==============================================================================
+* ecg.sp  ECG gain through both preamplifier stages and ecg_lpf
+* ==============================================================================
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/benches/body_model.spice
+
+.param ecg_mv  = 2
+.param f_ecg   = 10
+.param release = 8m
+.param period  = 1m
+
+* ------------------------------------------------------------------------------
+* Supply and references
+* ------------------------------------------------------------------------------
+vdd     vdd     0     {vdd}
+vdd1    vdd1    vdd   0
+vdd2    vdd2    vdd   0
+vcmsrc  vcm     0     {vcm}
+i1      iref1   0     200n
+i2      iref2   0     200n
+ie      irefe   0     50n
+ibi     irefi   0     50n
+ibq     irefq   0     50n
+
+* ------------------------------------------------------------------------------
+* Body and ECG
+* ------------------------------------------------------------------------------
+* The sine starts at the release of SETTLE, so Cin stores no offset.
+becg    ea      eb    v = {ecg_mv*1m}*sin(2*pi*{f_ecg}*max(time - {release}, 0))
+xbody   ra la vcm ea eb body_model
+
+* ------------------------------------------------------------------------------
+* Phases through kit inverters
+* ------------------------------------------------------------------------------
+* PH1 is high for the first half of each period and PH2 for the second, with
+* 10 us gaps. SETTLE falls at release.
+vph1b   ph1b    0     pulse({vdd} 0 10u 3n 3n {period/2 - 20u} {period})
+vph2b   ph2b    0     pulse({vdd} 0 {period/2 + 10u} 3n 3n {period/2 - 20u} {period})
+vsetb   setb    0     pwl(0 0 {release} 0 {release + 3n} {vdd})
+xinv1   ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_1
+xinv2   ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_1
+xinvs   setb 0 0 vdd vdd settle sky130_fd_sc_hd__inv_1
+
+* demodulators held in one phase, the carrier being off
+vphi    phi     0     {vdd}
+vphq    phq     0     0
+
+* ------------------------------------------------------------------------------
+* Chain and loads
+* ------------------------------------------------------------------------------
+xs1     ra la o1p o1n vcm ph1 ph2 settle iref1 vdd1 0 preamp_stage1
+xs2     o1p o1n o2p o2n vcm ph1 ph2 settle iref2 vdd2 0 preamp_stage2
+xecg    o2p o2n ecgp ecgn irefe vdd 0 ecg_lpf
+xdemi   o2p o2n dip din phi vdd 0 demodulator
+xdemq   o2p o2n dqp dqn phq vdd 0 demodulator
+xbbi    dip din iop ion settle irefi vdd 0 baseband_lpf
+xbbq    dqp dqn qop qon settle irefq vdd 0 baseband_lpf
+
+.option rshunt=1e18
+
+.control
+set num_threads=1
+save v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n) i(vdd1) i(vdd2)
+tran 10u 0.3 0 20u
+
+meas tran stage1_ua avg i(vdd1) from=0.1 to=0.3
+meas tran stage2_ua avg i(vdd2) from=0.1 to=0.3
+let stage1_supply_ua = -stage1_ua*1e6
+let stage2_supply_ua = -stage2_ua*1e6
+echo "stage1_supply_ua = $&stage1_supply_ua"
+echo "stage2_supply_ua = $&stage2_supply_ua"
+
+* fit over the two whole cycles from 0.1 s to 0.3 s
+linearize v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n)
+let t    = time
+let win  = t ge 0.1
+let vin  = (v(ra) - v(la))*win
+let vmid = (v(o2p) - v(o2n))*win
+let vout = (v(ecgp) - v(ecgn))*win
+let sw = sin(2*pi*10*t)
+let cw = cos(2*pi*10*t)
+let in_amp  = sqrt(mean(vin*sw)^2 + mean(vin*cw)^2)
+let mid_amp = sqrt(mean(vmid*sw)^2 + mean(vmid*cw)^2)
+let out_amp = sqrt(mean(vout*sw)^2 + mean(vout*cw)^2)
+let input_mv = 2*in_amp/mean(win)*1e3
+let preamp_gain_db = db(mid_amp/in_amp)
+let gain_db = db(out_amp/in_amp)
+echo "input_mv = $&input_mv"
+echo "preamp_gain_db = $&preamp_gain_db"
+echo "gain_db = $&gain_db"
+.endc
+.end

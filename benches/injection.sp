@@ -1,0 +1,185 @@
+injection: first-stage input node DC shift from leakage and charge injection
+* ==============================================================================
+* injection.sp  net charge per PH1 cycle on the preamplifier input nodes
+* ==============================================================================
+* Each OTA input node is measured by its stored charge, sampled at the same
+* point of PH1 (when the SC resistor is off the node) at the start and end of
+* an even number of cycles. The charge the node gains per cycle, plus the
+* charge its SC resistor removes, is what leakage and injection bring. The
+* steady DC shift is that charge over the SC resistor's charge per volt per
+* cycle, as measured by the sc_resistor bench.
+* The node capacitances are the stage's MIM units from the kit's own
+* capacitance parameters. Gate and junction capacitance on the node are left
+* out, as they are a few percent of Cin + Cf.
+
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/devla.spice
+
+* The sc_resistor bench measures 4.46 fC per volt per cycle at tt, 0.1675 of its
+* 3.5 um unit capacitor, and the ratio is scaled here with the corner's MIM.
+.param ceff_ratio = 0.1675
+.param sc_w     = 3.5
+.param ceff     = {ceff_ratio * sw_cap_mim_ca * (sc_w + sw_cap_mim_dw * 1e6)^2}
+.param unit_w   = 22.2
+.param cunit    = {sw_cap_mim_ca * (unit_w + sw_cap_mim_dw * 1e6)^2}
+.param period   = 1m
+.param release  = 2.25m
+.param cycles   = 16
+.param t_first  = 6.25m
+.param t_last   = {t_first + cycles * period}
+
+.csparam ceff   = {ceff}
+.csparam cin    = {10 * cunit}
+.csparam cf     = {cunit}
+.csparam cycles = {cycles}
+.csparam t_first = {t_first}
+.csparam t_last = {t_last}
+
+* abstol 1e-17 and chgtol 1e-20 stop at the first clock edge (timestep too
+* small), so abstol is 1e-15 A (1 aC per ms) and chgtol 1e-18 C, with gear
+* integration. rshunt gives the SC resistors' floating middle nodes a DC path.
+* Its leakage scales as 1/rshunt: 1e14 ohm moved the tt shift by 32 mV, so 1e16
+* ohm moves it by about 0.3 mV.
+.options gmin=1e-15 abstol=1e-15 chgtol=1e-18 reltol=1e-6 method=gear rshunt=1e16
+
+* ------------------------------------------------------------------------------
+* Supplies and references
+* ------------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+vbench  vbench  0       {vdd}
+vcmsrc  vcm     0       {vcm}
+iref1   iref1   0       200n
+iref2   iref2   0       200n
+
+* ------------------------------------------------------------------------------
+* Phases and SETTLE through kit inverters
+* ------------------------------------------------------------------------------
+vph1in  ph1in   0       pulse({vdd} 0 10u 5n 5n 480u {period})
+vph2in  ph2in   0       pulse({vdd} 0 510u 5n 5n 480u {period})
+vsetin  setin   0       pwl(0 0 {release} 0 {release + 5n} {vdd})
+xph1    ph1in  0 0 vbench vbench ph1    sky130_fd_sc_hd__inv_1
+xph2    ph2in  0 0 vbench vbench ph2    sky130_fd_sc_hd__inv_1
+xset    setin  0 0 vbench vbench settle sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Stage 1 on the body model, loaded by stage 2
+* ------------------------------------------------------------------------------
+rra     ra      ea      2k
+vecg    ea      eb      0
+rbodya  eb      mid     250
+rbodyb  mid     c       250
+rla     c       la      2k
+rref    mid     vcm     2k
+
+xstage1 ra la s1p s1n vcm ph1 ph2 settle iref1 vdd 0 preamp_stage1
+xstage2 s1p s1n s2p s2n vcm ph1 ph2 settle iref2 vdd 0 preamp_stage2
+xws1    s1p s1n 0 preamp_stage1_wires
+xws2    s2p s2n 0 preamp_stage2_wires
+
+* ECG low-pass and two demodulated baseband inputs as their capacitance
+cs2p    s2p     0       5p
+cs2n    s2n     0       5p
+
+* ------------------------------------------------------------------------------
+* Known answer
+* ------------------------------------------------------------------------------
+* 1 fF whose far plate falls 0.1 V at each PH1 cycle, its near plate held by
+* 1 Mohm, so the measure must read 0.1 fC per cycle into the near plate.
+vstair  stair   0       pwl(0 {vcm} 4.5m {vcm} 4.51m {vcm - 0.1} 5.5m {vcm - 0.1} 5.51m {vcm - 0.2}
++                           6.5m {vcm - 0.2} 6.51m {vcm - 0.3} 7.5m {vcm - 0.3} 7.51m {vcm - 0.4}
++                           8.5m {vcm - 0.4} 8.51m {vcm - 0.5} 9.5m {vcm - 0.5} 9.51m {vcm - 0.6}
++                           10.5m {vcm - 0.6} 10.51m {vcm - 0.7} 11.5m {vcm - 0.7} 11.51m {vcm - 0.8}
++                           12.5m {vcm - 0.8} 12.51m {vcm - 0.9} 13.5m {vcm - 0.9} 13.51m {vcm - 1.0}
++                           14.5m {vcm - 1.0} 14.51m {vcm - 1.1} 15.5m {vcm - 1.1} 15.51m {vcm - 1.2}
++                           16.5m {vcm - 1.2} 16.51m {vcm - 1.3} 17.5m {vcm - 1.3} 17.51m {vcm - 1.4}
++                           18.5m {vcm - 1.4} 18.51m {vcm - 1.5} 19.5m {vcm - 1.5} 19.51m {vcm - 1.6}
++                           20.5m {vcm - 1.6} 20.51m {vcm - 1.7} 21.5m {vcm - 1.7} 21.51m {vcm - 1.8}
++                           22.5m {vcm - 1.8} 22.51m {vcm - 1.9})
+ckin    kin     stair   1f
+rkin    kin     vcm     1meg
+
+.control
+set num_threads=1
+save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xstage1.gb) v(xstage2.ga) v(xstage2.gb)
+tran 0.5u $&t_last 0 1u
+
+* ------------------------------------------------------------------------------
+* Net charge per cycle
+* ------------------------------------------------------------------------------
+* The same measure for every node, from its own Cin and Cf sides.
+* known answer: no Cin, no SC resistor
+meas tran g0_k find v(kin) at=$&t_first
+meas tran g1_k find v(kin) at=$&t_last
+meas tran o0_k find v(stair) at=$&t_first
+meas tran o1_k find v(stair) at=$&t_last
+let q_known = 1e-15 * ((g1_k - o1_k) - (g0_k - o0_k)) / cycles
+
+meas tran g0_s1a find v(xstage1.ga) at=$&t_first
+meas tran g1_s1a find v(xstage1.ga) at=$&t_last
+meas tran i0_s1a find v(ra) at=$&t_first
+meas tran i1_s1a find v(ra) at=$&t_last
+meas tran o0_s1a find v(s1n) at=$&t_first
+meas tran o1_s1a find v(s1n) at=$&t_last
+let gap_s1a = v(xstage1.ga) - v(s1n)
+meas tran gap_avg_s1a avg gap_s1a from=$&t_first to=$&t_last
+let q_s1a = (cin * ((g1_s1a - i1_s1a) - (g0_s1a - i0_s1a)) + cf * ((g1_s1a - o1_s1a) - (g0_s1a - o0_s1a))) / cycles + ceff * gap_avg_s1a
+
+meas tran g0_s1b find v(xstage1.gb) at=$&t_first
+meas tran g1_s1b find v(xstage1.gb) at=$&t_last
+meas tran i0_s1b find v(la) at=$&t_first
+meas tran i1_s1b find v(la) at=$&t_last
+meas tran o0_s1b find v(s1p) at=$&t_first
+meas tran o1_s1b find v(s1p) at=$&t_last
+let gap_s1b = v(xstage1.gb) - v(s1p)
+meas tran gap_avg_s1b avg gap_s1b from=$&t_first to=$&t_last
+let q_s1b = (cin * ((g1_s1b - i1_s1b) - (g0_s1b - i0_s1b)) + cf * ((g1_s1b - o1_s1b) - (g0_s1b - o0_s1b))) / cycles + ceff * gap_avg_s1b
+
+meas tran g0_s2a find v(xstage2.ga) at=$&t_first
+meas tran g1_s2a find v(xstage2.ga) at=$&t_last
+meas tran i0_s2a find v(s1p) at=$&t_first
+meas tran i1_s2a find v(s1p) at=$&t_last
+meas tran o0_s2a find v(s2n) at=$&t_first
+meas tran o1_s2a find v(s2n) at=$&t_last
+let gap_s2a = v(xstage2.ga) - v(s2n)
+meas tran gap_avg_s2a avg gap_s2a from=$&t_first to=$&t_last
+let q_s2a = (cin * ((g1_s2a - i1_s2a) - (g0_s2a - i0_s2a)) + cf * ((g1_s2a - o1_s2a) - (g0_s2a - o0_s2a))) / cycles + ceff * gap_avg_s2a
+
+meas tran g0_s2b find v(xstage2.gb) at=$&t_first
+meas tran g1_s2b find v(xstage2.gb) at=$&t_last
+meas tran i0_s2b find v(s1n) at=$&t_first
+meas tran i1_s2b find v(s1n) at=$&t_last
+meas tran o0_s2b find v(s2p) at=$&t_first
+meas tran o1_s2b find v(s2p) at=$&t_last
+let gap_s2b = v(xstage2.gb) - v(s2p)
+meas tran gap_avg_s2b avg gap_s2b from=$&t_first to=$&t_last
+let q_s2b = (cin * ((g1_s2b - i1_s2b) - (g0_s2b - i0_s2b)) + cf * ((g1_s2b - o1_s2b) - (g0_s2b - o0_s2b))) / cycles + ceff * gap_avg_s2b
+
+* ------------------------------------------------------------------------------
+* DC shift
+* ------------------------------------------------------------------------------
+let known_answer_fc = q_known * 1e15
+let stage1_a_fc = q_s1a * 1e15
+let stage1_b_fc = q_s1b * 1e15
+let stage2_a_fc = q_s2a * 1e15
+let stage2_b_fc = q_s2b * 1e15
+let stage1_a_mv = q_s1a / ceff * 1e3
+let stage1_b_mv = q_s1b / ceff * 1e3
+let stage2_a_mv = q_s2a / ceff * 1e3
+let stage2_b_mv = q_s2b / ceff * 1e3
+let worst1 = (abs(stage1_a_mv) + abs(stage1_b_mv) + abs(abs(stage1_a_mv) - abs(stage1_b_mv))) / 2
+let worst2 = (abs(stage2_a_mv) + abs(stage2_b_mv) + abs(abs(stage2_a_mv) - abs(stage2_b_mv))) / 2
+let dc_shift_mv = (worst1 + worst2 + abs(worst1 - worst2)) / 2
+let ceff_ff = ceff * 1e15
+echo "ceff_ff = $&ceff_ff"
+echo "known_answer_fc = $&known_answer_fc"
+echo "stage1_a_fc = $&stage1_a_fc"
+echo "stage1_b_fc = $&stage1_b_fc"
+echo "stage2_a_fc = $&stage2_a_fc"
+echo "stage2_b_fc = $&stage2_b_fc"
+echo "stage1_a_mv = $&stage1_a_mv"
+echo "stage1_b_mv = $&stage1_b_mv"
+echo "stage2_a_mv = $&stage2_a_mv"
+echo "stage2_b_mv = $&stage2_b_mv"
+echo "dc_shift_mv = $&dc_shift_mv"
+.endc
+.end

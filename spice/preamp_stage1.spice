@@ -1,0 +1,128 @@
+* ==============================================================================
+* preamp_stage1.spice  first preamplifier stage, gain 10
+* ==============================================================================
+.subckt preamp_stage1 INP INN OUTP OUTN VCM PH1 PH2 SETTLE IREF VDD VSS
+
+* ------------------------------------------------------------------------------
+* Bias
+* ------------------------------------------------------------------------------
+xpref     IREF    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ gm/ID 17, L 2, 200 nA reference diode (pfet_01v8_lvt tt table)
+* every lvt mirror device is 7.5 um or wider, so all of them fall in one model bin
+xpnref1   nref1   IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ stacked pair, 100 nA
+xpnref2   nref    IREF    nref1   VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xnref     nref    nref    VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 13, L 8 (nfet_01v8 tt table)
+xncp      vcp     nref    VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xpcpd     vcp     vcp     VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 7, L 8: about 0.22 V across the top sources (pfet_01v8_lvt tt table)
+xpcn      vcn     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 200 nA
+xncnd     vcn     vcn     VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ gm/ID 7, L 20 at 200 nA: about 0.28 V across the long sinks (nfet_01v8 tt table)
+
+* settle complement
+xsinvn    settleb SETTLE  VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsinvp    settleb SETTLE  VDD     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ------------------------------------------------------------------------------
+* Input pair
+* ------------------------------------------------------------------------------
+xptail0   tail    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58 $ gm/ID 17, L 2, 6 uA in all (pfet_01v8_lvt tt table)
+xptail1   tail    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xptail2   tail    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=75 l=2 ad=21.75 as=21.75 pd=150.58 ps=150.58
+xina0     fa      ga      tail    tail  sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58 $ gm/ID 23, L 0.5, 3 uA a side (pfet_01v8_lvt tt table)
+xina1     fa      ga      tail    tail  sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xina2     fa      ga      tail    tail  sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xina3     fa      ga      tail    tail  sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xinb0     fb      gb      tail    tail  sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xinb1     fb      gb      tail    tail  sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xinb2     fb      gb      tail    tail  sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+xinb3     fb      gb      tail    tail  sky130_fd_pr__pfet_01v8_lvt w=70 l=0.5 ad=20.3 as=20.3 pd=140.58 ps=140.58
+
+* ------------------------------------------------------------------------------
+* Folded cascode
+* ------------------------------------------------------------------------------
+xnsinka0  fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ gm/ID 8, L 16: five units of the CMFB diode, 3.5 uA, long and wide for low noise (nfet_01v8 tt table)
+xnsinka1  fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnsinka2  fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnsinka3  fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnsinka4  fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xncasa    OUTN    vcn     fa      VSS   sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 24, L 1 (nfet_01v8 tt table)
+xpcasa    OUTN    vcp     ta      VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ gm/ID 15, L 2 (pfet_01v8_lvt tt table)
+xpsrca    ta      IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=18.75 l=2 ad=5.4375 as=5.4375 pd=38.08 ps=38.08 $ gm/ID 17, L 2, 0.5 uA (pfet_01v8_lvt tt table)
+xnsinkb0  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnsinkb1  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnsinkb2  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnsinkb3  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xnsinkb4  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xncasb    OUTP    vcn     fb      VSS   sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcasb    OUTP    vcp     tb      VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xpsrcb    tb      IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=18.75 l=2 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+
+* bandwidth-setting load
+xcloadp   OUTP    VSS     sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8 $ 1.8 pF, sets the closed-loop bandwidth with the stage-2 input
+xcloadn   OUTN    VSS     sky130_fd_pr__cap_mim_m3_1 w=29.8 l=29.8
+
+* ------------------------------------------------------------------------------
+* Common-mode feedback
+* ------------------------------------------------------------------------------
+* The output common mode is sensed by two 0.2 pF capacitors, which stay linear at any
+* differential swing. Back-to-back pseudo-resistors set the sense node's DC level.
+xcsensp   OUTP    cms     sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xcsensn   OUTN    cms     sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8
+xrcmp1    OUTP    mcp     mcp     mcp   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrcmp2    cms     mcp     mcp     mcp   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrcmn1    OUTN    mcn     mcn     mcn   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xrcmn2    cms     mcn     mcn     mcn   sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* SETTLE clears both sense capacitors, so the sense node starts at the output level
+xcmsetpn  cms     SETTLE  OUTP    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmsetpp  cms     settleb OUTP    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmsetnn  cms     SETTLE  OUTN    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmsetnp  cms     settleb OUTN    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xcmtail   cmt     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 400 nA
+xcmsens   cmdump  cms     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 15, L 2, keeps the tail in saturation at 1.6 V (pfet_01v8_lvt tt table)
+xcmref    vcmfb   VCM     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* The diode is cascoded like the sinks, so that it sees their drain voltage and
+* the pair balances at the designed current. The dump side matches it.
+* A fixed 500 nA into the diode lowers its impedance, which keeps the
+* sink-gate pole well above the loop's crossover with long, quiet sinks.
+xcmextra  vcmfb   IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=18.75 l=2 ad=5.4375 as=5.4375 pd=38.08 ps=38.08
+xncmd     cmx     vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ one 700 nA unit
+xncmc     vcmfb   vcn     cmx     VSS   sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+xncmdump  dumpx   cmdump  VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.2 l=16 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xncmdumpc cmdump  vcn     dumpx   VSS   sky130_fd_pr__nfet_01v8 w=9.6 l=1 ad=2.784 as=2.784 pd=19.78 ps=19.78
+
+* ------------------------------------------------------------------------------
+* Feedback network
+* ------------------------------------------------------------------------------
+* Cin is ten Cf units per side
+xcina0    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit
+xcina1    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina2    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina3    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina4    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina5    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina6    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina7    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina8    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina9    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb0    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb1    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb2    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb3    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb4    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb5    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb6    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb7    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb8    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb9    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfa      ga      OUTN    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfb      gb      OUTP    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* bias resistors and settle switches
+* Every switch on ga and gb is a transmission gate of equal N and P devices,
+* so their junction leakage into these high-impedance nodes cancels to first order.
+xsca      ga      OUTN    PH1 PH2 VDD VSS sc_resistor
+xscb      gb      OUTP    PH1 PH2 VDD VSS sc_resistor
+xsetan    ga      SETTLE  OUTN    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsetap    ga      settleb OUTN    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsetbn    gb      SETTLE  OUTP    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsetbp    gb      settleb OUTP    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+.ends preamp_stage1
