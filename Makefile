@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all check chain pytest sizing clean
+.PHONY: all check chain blocks pytest sizing clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -43,6 +43,14 @@ chain: all
 	$(SIGNOFF) sim signoff/devla.toml chain --corner tt
 	$(PYTHON) tools/plot_chain.py $(CHAIN)/chain_waves.txt build/chain_tt.png
 	@echo "plot: build/chain_tt.png"
+
+# ------------------------------------------------------------------------------
+# Block benches that no row uses, at typical
+# ------------------------------------------------------------------------------
+BLOCKS := sc_resistor resp_noise filters_ecg filters_baseband testnet_check
+
+blocks: all
+	@for bench in $(BLOCKS); do $(SIGNOFF) sim signoff/devla.toml $$bench --corner tt || exit 1; done
 
 # ------------------------------------------------------------------------------
 # Sizing tables

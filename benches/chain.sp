@@ -11,6 +11,7 @@ chain: whole DEVLA circuit, full code, ECG and a 1 ohm step
 .param fecg    = 20
 .param tcar    = {1/9.5k}
 .param tstep   = 75m
+.param trelease = 8.01m
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -26,8 +27,11 @@ vhalf   half    0       {vdd/2}
 * ------------------------------------------------------------------------------
 * Body, ECG and the 1 ohm step
 * ------------------------------------------------------------------------------
+* The ECG crosses zero as the sequencer releases SETTLE (8th PH1 edge after
+* reset), so that Cin stores no ECG sample and the run starts in the steady
+* state that the rows describe, not on a stored offset decaying at 0.6 Hz.
 xbody   ra la vcm ea eb body_model rstep=1 tstep={tstep}
-vecg    ea      eb      sin(0 {ecg_mv*1m} {fecg})
+vecg    ea      eb      sin(0 {ecg_mv*1m} {fecg} 0 0 {-360*fecg*trelease})
 
 * ------------------------------------------------------------------------------
 * Phases and controls through kit inverters

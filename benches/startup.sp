@@ -74,40 +74,60 @@ option reltol=1e-4 chgtol=1e-12
 save v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(ecgp) v(ecgn) v(ioutp) v(ioutn)
 tran 20u 60m
 
-* watched outputs and their bands
+* watched outputs and their final values
 let s1_cm   = (v(xdut.s1p) + v(xdut.s1n)) / 2
 let s2_cm   = (v(xdut.s2p) + v(xdut.s2n)) / 2
 let ecg_cm  = (v(ecgp) + v(ecgn)) / 2
-let ecg_dm  = v(ecgp) - v(ecgn)
 let i_cm    = (v(ioutp) + v(ioutn)) / 2
 let i_dm    = v(ioutp) - v(ioutn)
 meas tran f_s1_cm  avg s1_cm  from=55m to=60m
 meas tran f_s2_cm  avg s2_cm  from=55m to=60m
 meas tran f_ecg_cm avg ecg_cm from=55m to=60m
-meas tran f_ecg_dm avg ecg_dm from=55m to=60m
 meas tran f_i_cm   avg i_cm   from=55m to=60m
 meas tran f_i_dm   avg i_dm   from=55m to=60m
+
+* drift over the last 10 ms
+* An output still moving by more than half its band between the last two
+* 5 ms windows has not settled in this run, and no figure is printed.
+meas tran g_s1_cm  avg s1_cm  from=50m to=55m
+meas tran g_s2_cm  avg s2_cm  from=50m to=55m
+meas tran g_ecg_cm avg ecg_cm from=50m to=55m
+meas tran g_i_cm   avg i_cm   from=50m to=55m
+meas tran g_i_dm   avg i_dm   from=50m to=55m
+let d_s1_cm  = abs(f_s1_cm - g_s1_cm)
+let d_s2_cm  = abs(f_s2_cm - g_s2_cm)
+let d_ecg_cm = abs(f_ecg_cm - g_ecg_cm)
+let d_i_cm   = abs(f_i_cm - g_i_cm)
+compose drifts values $&d_s1_cm $&d_s2_cm $&d_ecg_cm $&d_i_cm
+let drift_cm_mv = vecmax(drifts) * 1e3
+let drift_i_mv  = abs(f_i_dm - g_i_dm) * 1e3
+
+* last exit from each band: 10 mV, or 2 mV on the I baseline
 let e_s1_cm  = abs(s1_cm - f_s1_cm)
 let e_s2_cm  = abs(s2_cm - f_s2_cm)
 let e_ecg_cm = abs(ecg_cm - f_ecg_cm)
-let e_ecg_dm = abs(ecg_dm - f_ecg_dm)
 let e_i_cm   = abs(i_cm - f_i_cm)
 let e_i_dm   = abs(i_dm - f_i_dm)
-
-* last exit from each band: 10 mV, or 2 mV on the I baseline
 meas tran t_s1_cm  when e_s1_cm=10m  cross=last
 meas tran t_s2_cm  when e_s2_cm=10m  cross=last
 meas tran t_ecg_cm when e_ecg_cm=10m cross=last
-meas tran t_ecg_dm when e_ecg_dm=10m cross=last
 meas tran t_i_cm   when e_i_cm=10m   cross=last
 meas tran t_i_dm   when e_i_dm=2m    cross=last
-compose settle values $&t_s1_cm $&t_s2_cm $&t_ecg_cm $&t_ecg_dm $&t_i_cm $&t_i_dm
-let settle_ms = vecmax(settle) * 1e3
-let i_settle_ms = t_i_dm * 1e3
+compose settle values $&t_s1_cm $&t_s2_cm $&t_ecg_cm $&t_i_cm $&t_i_dm
+let settle_ms     = vecmax(settle) * 1e3
+let i_settle_ms   = t_i_dm * 1e3
+let ecg_cm_v      = f_ecg_cm
 let i_baseline_mv = f_i_dm * 1e3
 
-echo "settle_ms = $&settle_ms"
+echo "drift_cm_mv = $&drift_cm_mv"
+echo "drift_i_mv = $&drift_i_mv"
+echo "ecg_cm_v = $&ecg_cm_v"
 echo "i_settle_ms = $&i_settle_ms"
 echo "i_baseline_mv = $&i_baseline_mv"
+if drift_cm_mv < 5 & drift_i_mv < 1
+  echo "settle_ms = $&settle_ms"
+else
+  echo "not settled within the run: settle_ms is not printed"
+end
 .endc
 .end

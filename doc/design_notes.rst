@@ -66,7 +66,7 @@ named, unless a note says otherwise.
    operating point.
 
 2.3 Baseband precharge to a zero baseline
-   The plan boosts the baseband low-passes while SETTLE is asserted, but the
+   DEVLA architecture (section 2) boosts the baseband low-passes while SETTLE is asserted, but the
    code is held at 0 through SETTLE, so the boost precharged the outputs to
    a zero baseline and the real baseline then settled at the 30 Hz corner. A
    separate PRECHARGE output stays asserted for 8 PH1 cycles after the code
@@ -181,7 +181,7 @@ named, unless a note says otherwise.
    ECG ahead of the OTA, so the attenuators and pseudo-resistors were
    removed. The OTA compares the filtered input with the output, and a
    0.5 nA tail with 28 pF per side keeps the corner near 30 Hz. Drift is
-   now -0.04 mV per 50 ms at tt. This departs from the plan and is entered
+   now -0.04 mV per 50 ms at tt. This departs from DEVLA architecture and is entered
    in the review.
 
 5.4 Baseband noise
@@ -199,3 +199,38 @@ named, unless a note says otherwise.
    tolerance. chgtol at 1 pC cuts that by three. The chain and testmode
    runs were also shortened by placing the two step windows one ECG period
    apart, so that the ECG feedthrough cancels without 50 ms windows.
+
+6.2 Slow corner with the loose charge tolerance
+   At slow the chain run stops at a PHQ edge near 11.2 ms and the testmode
+   run at a carrier edge near 22.3 ms (timestep too small, cause
+   unrecorded) with chgtol at 1 pC. Gear integration, the sparse solver,
+   itl4 at 100 and gmin at 1e-11 all stop at the same place. The default
+   chgtol and 0.3 pC both pass the first 16 ms, at 3.5 and 1.7 times the
+   time points. The tighter tolerance is not adopted yet, because it
+   would put the chain run near 75 minutes.
+
+6.3 Startup operating point at slow
+   With the supplies at zero the operating point at slow does not converge
+   (gmin and source stepping fail), and a run with uic stops at its first
+   time point. Ramping IBIAS with the supply does not help. The cause is not
+   found.
+
+7. Whole chain
+--------------
+
+7.1 ECG stored at SETTLE release
+   In the first chain runs SETTLE fell at 8.01 ms with the 20 Hz ECG near
+   its peak, so Cin stored 0.84 of the ECG amplitude. The stored offset
+   decays at the 0.6 Hz high-pass and moved the I output by tens of
+   microvolts between the two step windows. With the 4 mV ECG it added to
+   the carrier and the ECG at stage 2, which clipped on each ECG peak, and
+   the respiration gain read 40.98 dB. The chain bench now sets the ECG
+   phase so that it crosses zero at SETTLE release, which is the steady
+   state that the rows describe.
+
+7.2 ECG low-pass after power-up
+   From a supply ramp the ECG low-pass's attenuated nodes start at ground
+   and recover through their pseudo-resistors, and the output common mode
+   still moves at 60 ms at tt (0.52 V against 0.9 V). The startup bench
+   prints no settle time when an output still drifts over its last 10 ms.
+   The attenuated nodes should be cleared during SETTLE.

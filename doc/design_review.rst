@@ -8,7 +8,7 @@ DEVLA plan review
 1. Plan review
 --------------
 
-The plan was read against the specification for faults that can be shown by a
+The plan, DEVLA architecture, was read against DEVLA specification for faults that can be shown by a
 concrete case: headroom, range, stability and start-up at the worst corner,
 sequences of the logic, and the CPU time of the longest run. The table below
 gives each finding, its severity, the fix taken and the run that covers it.
@@ -112,14 +112,24 @@ Each was checked by the shortest run that shows it.
      - A differential-difference CMFB pair in stage 2 is fully steered by the
        carrier (0.34 V per side) and the ECG, so its loop gain vanishes and a
        small mismatch current walks the common mode into the rails.
-     - See section 3.
-     - See section 3.
+     - Each stage senses its output common mode on two MIM capacitors whose
+       DC level is set by pseudo-resistors and cleared during SETTLE, so the
+       sense stays linear at any differential swing. The pair compares the
+       sense node with VCM.
+     - loops bench, which also breaks the stage-2 common-mode loop with the
+       outputs held 0.34 V from VCM per side (77 degrees at tt, 77 at slow,
+       75 at fast). The loop has not been run under mismatch.
    * - 2
      - Respiration resolution has no share for the carrier's amplitude noise
        or the baseband follower's noise, and 22 ppm of the baseline is only
        2.2 uV of slow gate noise.
-     - See section 3.
-     - See section 3.
+     - The resp_noise bench runs low-frequency .noise on bias with
+       carrier_source and on baseband_lpf. It reads 116 ppm of carrier
+       amplitude noise and 13.4 uV of baseband noise from 0.05 to 2 Hz at tt,
+       both above the 22 ppm and 10.5 uV that 0.1 ohm makes, so the case
+       held.
+     - resp_noise bench. The model that should share out the budget is not
+       built, and the resolution row stays open.
    * - 3
      - A prediction of the test step from RA to LA with the switches in it
        cancels a resistive switch out of the test-mode row.
@@ -134,3 +144,35 @@ Each was checked by the shortest run that shows it.
        measured Req, referred through Cin, and states that the sum is an
        estimate.
      - noise bench
+
+3. Changes after the review
+---------------------------
+
+The first cut departs from the plan in three places. Each was checked
+against the cases that the plan's choice was meant to cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Change
+     - Reason
+     - Covered by
+   * - The sequencer has a PRECHARGE output that holds the baseband boost
+       for 8 PH1 cycles after the code is applied.
+     - The code is held at 0 through SETTLE, so a boost during SETTLE
+       precharges the baseband outputs to a zero baseline.
+     - chain and startup benches, with the RTL in the loop
+   * - The baseband low-pass has a 1.6 kHz RC ahead of each input and no
+       attenuators.
+     - The attenuated copies recovered from the operating point at
+       different rates and moved the I output by 0.28 mV per 50 ms, more
+       than the 1 ohm step. The RC removes the carrier ripple and the
+       chopped ECG that the attenuators were for.
+     - filters_baseband bench; the chain prints the I output's ECG
+       feedthrough
+   * - Stage 2's pair runs in weak inversion with a res_high_po resistor
+       between its sources instead of at gm/ID 8 to 10.
+     - A pair at gm/ID 8 to 10 leaves its tail under 0.1 V at 1.6 V. The
+       degeneration gives the same linear range.
+     - loops bench (bandwidth per corner); chain and testmode

@@ -1,0 +1,47 @@
+# ==============================================================================
+# test_results_table.py  README results table from sign-off values
+# ==============================================================================
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import results_table  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+LIMITS = os.path.join(CASES, "limits_small.toml")
+
+
+def test_known_values_land_in_their_corners():
+    rows = results_table.read_rows(LIMITS)
+    values = results_table.read_values(os.path.join(CASES, "values_small.csv"))
+    table = results_table.render(rows, values)
+    gain = next(line for line in table.splitlines() if line.startswith("| ecg_gain "))
+    cells = [cell.strip() for cell in gain.split("|")[1:-1]]
+    assert cells[2] == "39 to 41"
+    assert cells[4:7] == ["39.71", "39.69", "40.2"]
+    assert cells[7] == "schematic"
+    spread = next(line for line in table.splitlines() if line.startswith("| carrier_imbalance "))
+    assert "-29.85 to -4.734 (3sigma of 30 samples)" in spread
+    assert "| not run | not run |" in spread
+
+
+def test_missing_column_fails(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,value\necg_gain,39.7\n")
+    with pytest.raises(ValueError):
+        results_table.read_values(str(garbled))
+
+
+def test_garbled_number_fails(tmp_path):
+    garbled = tmp_path / "values.csv"
+    garbled.write_text("row,where,value,unit,netlist\necg_gain,tt,forty,dB,schematic\n")
+    with pytest.raises(ValueError):
+        results_table.read_values(str(garbled))
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        results_table.read_values(str(tmp_path / "absent.csv"))
