@@ -45,3 +45,17 @@ def test_garbled_number_fails(tmp_path):
 def test_missing_file_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         results_table.read_values(str(tmp_path / "absent.csv"))
+
+
+def test_logs_fill_a_row_with_a_stopped_corner(tmp_path):
+    rows = results_table.read_rows(LIMITS)
+    rows["ecg_gain"]["figure"] = "chain.resp_gain_db"
+    for corner, text in (("tt", "resp_gain_db = 39.04\n"), ("slow", "Timestep too small\n"),
+                         ("fast", "resp_gain_db = 38.18\n")):
+        folder = tmp_path / "chain" / corner
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(text)
+    values = results_table.read_logs(str(tmp_path), rows, {})
+    table = results_table.render(rows, values)
+    line = next(line for line in table.splitlines() if line.startswith("| ecg_gain "))
+    assert "| 39.04 | no value | 38.18 |" in line

@@ -5,11 +5,15 @@
 """Write the README's results table from signoff's spec/values.csv.
 
 Usage: python3 tools/results_table.py [VALUES.csv] [--limits signoff/devla.limits.toml]
-       [--readme README.md]
+       [--logs build/signoff/devla/spec] [--readme README.md]
+
+A row that values.csv leaves out (one corner's run gave no value) is read
+from each corner's run log, and a run that printed no figure reads "no value".
 """
 
 import argparse
 import csv
+import os
 import re
 import sys
 import tomllib
@@ -33,8 +37,11 @@ def read_rows(limits_path):
             bound = f"at most {high:g}"
         else:
             bound = "none"
+        suffix = "".join(f"_{key}_{value}" for key, value in spec.get("at", {}).items())
         rows[spec["name"]] = {"figure": spec["figure"], "bound": bound,
-                              "unit": spec.get("unit", ""), "stretch": spec.get("stretch", False)}
+                              "unit": spec.get("unit", ""), "stretch": spec.get("stretch", False),
+                              "corners": spec.get("corners", CORNERS), "suffix": suffix,
+                              "samples": spec.get("samples", 0)}
     return rows
 
 
@@ -55,18 +62,54 @@ def read_values(values_path):
     return values
 
 
+def read_logs(spec_dir, rows, values):
+    """Fill rows that values.csv leaves out from each run's log, corner by corner."""
+    for name, row in rows.items():
+        if name in values or row["samples"]:
+            continue
+        bench, figure = row["figure"].split(".", 1)
+        pattern = re.compile(rf"^{re.escape(figure)} = (\S+)\s*$")
+        for corner in row["corners"]:
+            log = os.path.join(spec_dir, bench, corner + row["suffix"], "run.log")
+            if not os.path.isfile(log):
+                continue
+            found = None
+            with open(log, errors="replace") as handle:
+                for line in handle:
+                    match = pattern.match(line)
+                    if match:
+                        try:
+                            found = float(match.group(1))
+                        except ValueError:
+                            found = None
+            qualifier = row["suffix"].lstrip("_").replace("_", "=", 1) if row["suffix"] else ""
+            entry = (found, qualifier, "schematic")
+            values.setdefault(name, {}).setdefault(corner, []).append(entry)
+    return values
+
+
 def render(rows, values):
     lines = ["| Row | Figure (bench.name) | Limit | Unit | tt | slow | fast | Source |",
              "|---|---|---|---|---|---|---|---|"]
     for name, row in rows.items():
         cells, sources = [], set()
         for corner in CORNERS:
+            if corner not in row["corners"]:
+                cells.append("n/a")
+                continue
             found = values.get(name, {}).get(corner, [])
             if not found:
                 cells.append("not run")
                 continue
-            numbers = [value for value, _, _ in found]
+            numbers = [value for value, _, _ in found if value is not None]
+            if not numbers:
+                cells.append("no value")
+                continue
             qualifiers = sorted({qualifier for _, qualifier, _ in found if qualifier})
+            samples = [qualifier for qualifier in qualifiers if qualifier.startswith("sample ")]
+            if samples:
+                qualifiers = [qualifier for qualifier in qualifiers if qualifier not in samples]
+                qualifiers.append(f"{len(samples)} samples")
             sources.update(netlist for _, _, netlist in found)
             if len(numbers) == 1:
                 cell = f"{numbers[0]:.4g}"
@@ -97,8 +140,13 @@ def main(argv=None):
     parser.add_argument("values", nargs="?", default="build/signoff/devla/spec/values.csv")
     parser.add_argument("--limits", default="signoff/devla.limits.toml")
     parser.add_argument("--readme")
+    parser.add_argument("--logs", help="signoff's spec folder, for rows that values.csv leaves out")
     args = parser.parse_args(argv)
-    table = render(read_rows(args.limits), read_values(args.values))
+    rows = read_rows(args.limits)
+    values = read_values(args.values)
+    if args.logs:
+        values = read_logs(args.logs, rows, values)
+    table = render(rows, values)
     if args.readme:
         splice(args.readme, table)
     else:
