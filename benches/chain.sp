@@ -134,7 +134,7 @@ echo "i_baseline_mv = $&i_baseline_mv"
 echo "ecg_in_mv = $&ecg_in_mv"
 echo "ecg_feedthrough_uv = $&ecg_feedthrough_uv"
 
-* waveforms for the datasheet plot, on the 20 us output grid
+* waveforms for the README plot, on the 20 us output grid
 linearize v(ecgp) v(ecgn) v(ioutp) v(ioutn)
 let ecg_out = v(ecgp) - v(ecgn)
 let i_out   = v(ioutp) - v(ioutn)

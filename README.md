@@ -97,7 +97,8 @@ print the pending list and run the Python tests:
     .ci/run
 
 The CI run of section 2 took 2544 s (42 minutes) of wall time on an
-8-core machine. An earlier whole run of the same benches took 264
-CPU-minutes, most of it in the chain, testmode and startup benches (about
-45, 35 and 25 CPU-minutes per corner), so on a 2-core machine a run will not
-fit in a 120-minute CI job.
+8-core machine. An earlier whole run, made before the chain's ECG phase and
+the startup drift check were set, took 264 CPU-minutes, most of it in the
+chain, testmode and startup benches (about 45, 35 and 25 CPU-minutes per
+corner in that run), so on a 2-core machine a run will not fit in a
+120-minute CI job.
