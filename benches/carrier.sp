@@ -52,7 +52,7 @@ xcinn   la  vcm sky130_fd_pr__cap_mim_m3_1 w=70 l=70
 .control
 set num_threads=1
 save i(vref) i(vra) i(vdd) vdd
-tran 50n 1m
+tran 0.5u 1m
 
 * whole periods from the second to the ninth
 let tstart = 2 * 1/9.5k

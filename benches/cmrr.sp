@@ -47,7 +47,7 @@ xset    setin  0 0 vbench vbench settle sky130_fd_sc_hd__inv_2
 xbias   ibias ircar irs1 irs2 irecg iri irq vdd 0 bias
 xstage1 ra la s1p s1n vcm ph1 ph2 settle irs1 vdd 0 preamp_stage1
 xstage2 s1p s1n s2p s2n vcm ph1 ph2 settle irs2 vdd 0 preamp_stage2
-xecglpf s2p s2n ecgp ecgn irecg vdd 0 ecg_lpf
+xecglpf s2p s2n ecgp ecgn settle irecg vdd 0 ecg_lpf
 
 * demodulated low-pass inputs on stage 2
 xloadp  s2p     vcm  sky130_fd_pr__cap_mim_m3_1 w=10 l=10

@@ -51,7 +51,7 @@ vphq    phq     0     0
 * ------------------------------------------------------------------------------
 xs1     ra la o1p o1n vcm ph1 ph2 settle iref1 vdd1 0 preamp_stage1
 xs2     o1p o1n o2p o2n vcm ph1 ph2 settle iref2 vdd2 0 preamp_stage2
-xecg    o2p o2n ecgp ecgn irefe vdd 0 ecg_lpf
+xecg    o2p o2n ecgp ecgn settle irefe vdd 0 ecg_lpf
 xdemi   o2p o2n dip din phi vdd 0 demodulator
 xdemq   o2p o2n dqp dqn phq vdd 0 demodulator
 xbbi    dip din iop ion settle irefi vdd 0 baseband_lpf

@@ -29,7 +29,7 @@ vacn    srcn    acn   dc 0 ac -0.5
 rsp     acp     inp   10k
 rsn     acn     inn   10k
 
-xdut    inp inn outp outn iref vddcell 0 ecg_lpf
+xdut    inp inn outp outn 0 iref vddcell 0 ecg_lpf
 
 .control
 set num_threads=1

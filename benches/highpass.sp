@@ -56,7 +56,7 @@ vbn     sbn     0     pwl(0 {vcm} {t_step} {vcm} {t_step + 1u} {vcm - step2/2})
 rbp     sbp     binp  1k
 rbn     sbn     binn  1k
 xb2     binp binn b2p b2n vcm ph1 ph2 settle irefb2 vdd 0 preamp_stage2
-xbe     b2p b2n bep ben irefbe vdd 0 ecg_lpf
+xbe     b2p b2n bep ben settle irefbe vdd 0 ecg_lpf
 xbdi    b2p b2n bdip bdin phi vdd 0 demodulator
 xbdq    b2p b2n bdqp bdqn phq vdd 0 demodulator
 xbbi    bdip bdin biop bion settle irefbi vdd 0 baseband_lpf

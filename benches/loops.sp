@@ -51,7 +51,7 @@ rinn    sin     inn   2.25k
 
 xs1     inp inn o1p o1n vcm1 ph1 ph2 settle iref1 vdd 0 preamp_stage1
 xs2     o1p o1n o2p o2n vcm2 ph1 ph2 settle iref2 vdd 0 preamp_stage2
-xecg    o2p o2n ep en irefe vdd 0 ecg_lpf
+xecg    o2p o2n ep en settle irefe vdd 0 ecg_lpf
 xdemi   o2p o2n dip din phi vdd 0 demodulator
 xdemq   o2p o2n dqp dqn phq vdd 0 demodulator
 xbbi    dip din iop ion settle irefi vdd 0 baseband_lpf
@@ -76,7 +76,7 @@ vbp     sbp     0     dc {vcm + 0.24} ac {signal}
 vbn     sbn     0     dc {vcm - 0.24}
 rbp     sbp     binp  10k
 rbn     sbn     binn  10k
-xfecg   einp einn feoutp feoutn ireff vdd 0 ecg_lpf
+xfecg   einp einn feoutp feoutn settle ireff vdd 0 ecg_lpf
 xfbb    binp binn fboutp fboutn bbset irefbf vdd 0 baseband_lpf
 
 .option rshunt=1e18

@@ -66,7 +66,7 @@ rref    mid     vcm     2k   noisy=0
 
 xstage1 ra la s1p s1n vcm ph1 ph2 settle iref1 vdd 0 preamp_stage1
 xstage2 s1p s1n s2p s2n vcm ph1 ph2 settle iref2 vdd 0 preamp_stage2
-xecg    s2p s2n ecgp ecgn irefe vdd 0 ecg_lpf
+xecg    s2p s2n ecgp ecgn settle irefe vdd 0 ecg_lpf
 xdemi   s2p s2n dip din phi vdd 0 demodulator
 xdemq   s2p s2n dqp dqn phq vdd 0 demodulator
 xbbi    dip din ioutp ioutn settle irefi vdd 0 baseband_lpf

@@ -1,12 +1,12 @@
 * ==============================================================================
-* baseband_lpf.spice  30 Hz unity-gain gm-C low-pass, respiration path
+* baseband_lpf.spice  100 Hz unity-gain gm-C low-pass, respiration path
 * ==============================================================================
 * Each side is a passive 1.6 kHz RC followed by a gm-C follower built on a
 * wide-linear-range OTA (bump arm). The RC takes out the demodulator's dips at
 * each carrier edge and most of the chopped ECG, so the OTA compares its
 * filtered input and its output directly, with no attenuators and no
-* pseudo-resistors. While SETTLE is high two 10 nA units join each 0.5 nA tail,
-* so the follower runs about forty times faster and precharges to the baseline.
+* pseudo-resistors. While SETTLE is high two 10 nA units join each 1.7 nA tail,
+* so the follower runs about twelve times faster and precharges to the baseline.
 * The demodulated baseline puts the two sides up to 0.25 V either side of VCM,
 * so an input can sit at 0.55 V at 1.6 V and 0 C. The pair is therefore PMOS
 * lvt, which reaches below that with its tail still in saturation.
@@ -46,27 +46,13 @@ xrfp8     rfp8    rfp9    VSS   sky130_fd_pr__res_high_po w=0.35 l=1000
 xrfp9     rfp9    fp      VSS   sky130_fd_pr__res_high_po w=0.35 l=1000
 xcfp      fp      VSS     sky130_fd_pr__cap_mim_m3_1 w=70.6 l=70.6
 
-* gm/ID 20, L 8: tail of twenty units in series, 0.5 nA (pfet_01v8 tt table)
+* gm/ID 20, L 8: tail of six units in series, 1.7 nA (pfet_01v8 tt table)
 xtailp0   tp1     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailp1   tp2     IREF    tp1     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailp2   tp3     IREF    tp2     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailp3   tp4     IREF    tp3     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailp4   tp5     IREF    tp4     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp5   tp6     IREF    tp5     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp6   tp7     IREF    tp6     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp7   tp8     IREF    tp7     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp8   tp9     IREF    tp8     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp9   tp10    IREF    tp9     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp10  tp11    IREF    tp10    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp11  tp12    IREF    tp11    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp12  tp13    IREF    tp12    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp13  tp14    IREF    tp13    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp14  tp15    IREF    tp14    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp15  tp16    IREF    tp15    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp16  tp17    IREF    tp16    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp17  tp18    IREF    tp17    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp18  tp19    IREF    tp18    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailp19  tailp   IREF    tp19    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtailp5   tailp   IREF    tp5     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * settle boost, two 10 nA units switched in by SETTLE
 xboostp0  bp0     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbswp0    tailp   settleb bp0     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -115,21 +101,7 @@ xtailn1   tn2     IREF    tn1     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.
 xtailn2   tn3     IREF    tn2     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailn3   tn4     IREF    tn3     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xtailn4   tn5     IREF    tn4     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn5   tn6     IREF    tn5     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn6   tn7     IREF    tn6     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn7   tn8     IREF    tn7     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn8   tn9     IREF    tn8     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn9   tn10    IREF    tn9     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn10  tn11    IREF    tn10    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn11  tn12    IREF    tn11    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn12  tn13    IREF    tn12    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn13  tn14    IREF    tn13    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn14  tn15    IREF    tn14    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn15  tn16    IREF    tn15    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn16  tn17    IREF    tn16    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn17  tn18    IREF    tn17    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn18  tn19    IREF    tn18    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xtailn19  tailn   IREF    tn19    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xtailn5   tailn   IREF    tn5     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboostn0  bn0     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xbswn0    tailn   settleb bn0     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xboostn1  bn1     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

@@ -23,7 +23,7 @@ xstage2    S1P S1N S2P S2N VCM PH1 PH2 SETTLE IREF_S2 VDD VSS preamp_stage2
 * ------------------------------------------------------------------------------
 * ECG and respiration paths
 * ------------------------------------------------------------------------------
-xecglpf    S2P S2N ECGP ECGN IREF_ECG VDD VSS ecg_lpf
+xecglpf    S2P S2N ECGP ECGN SETTLE IREF_ECG VDD VSS ecg_lpf
 xdemodi    S2P S2N DIP DIN PHI VDD VSS demodulator
 xdemodq    S2P S2N DQP DQN PHQ VDD VSS demodulator
 xbasei     DIP DIN IOUTP IOUTN PRECHARGE IREF_BBI VDD VSS baseband_lpf

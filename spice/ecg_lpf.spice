@@ -6,7 +6,7 @@
 * held at the DC level of its own undivided node by a pseudo-resistor, so DC
 * passes at unity. The two attenuators of a side must stay identical, because
 * between the pseudo-resistor corner and the filter corner the gain is their ratio.
-.subckt ecg_lpf INP INN OUTP OUTN IREF VDD VSS
+.subckt ecg_lpf INP INN OUTP OUTN SETTLE IREF VDD VSS
 
 * ------------------------------------------------------------------------------
 * Bias
@@ -26,6 +26,10 @@ xnbias1   nbias   nbias   VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.
 xpcasd    pcas    pcas    VDD     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xpcasi    pcas    nbias   VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
+* settle complement
+xsinvn    settleb SETTLE  VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsinvp    settleb SETTLE  VDD     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
 * ------------------------------------------------------------------------------
 * P side
 * ------------------------------------------------------------------------------
@@ -40,6 +44,13 @@ xrinp1    INP     minp    minp    minp  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.
 xrinp2    ainp    minp    minp    minp  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xroutp1   OUTP    moutp   moutp   moutp sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xroutp2   aoutp   moutp   moutp   moutp sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* SETTLE ties each attenuated node to its undivided node. From power-up the
+* pseudo-resistors alone would take seconds to bring them to their DC level.
+xsainpn   ainp    SETTLE  INP     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsainpp   ainp    settleb INP     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaoutpn  aoutp   SETTLE  OUTP    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaoutpp  aoutp   settleb OUTP    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * gm/ID 24, L 8: one mirror unit (nfet_01v8 tt table)
 xtailp    tailp   nbias   VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -75,6 +86,11 @@ xrinn1    INN     minn    minn    minn  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.
 xrinn2    ainn    minn    minn    minn  sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xroutn1   OUTN    moutn   moutn   moutn sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xroutn2   aoutn   moutn   moutn   moutn sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+xsainnn   ainn    SETTLE  INN     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsainnp   ainn    settleb INN     VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaoutnn  aoutn   SETTLE  OUTN    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xsaoutnp  aoutn   settleb OUTN    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 xtailn    tailn   nbias   VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xinn1     cn1     ainn    tailn   VSS   sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

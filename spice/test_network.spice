@@ -21,17 +21,10 @@ XMLAN       LA     TEST_EN NB     VSS  sky130_fd_pr__nfet_01v8 w=200   l=0.15 ad
 XMLAP       LA     ENB    NB     VDD  sky130_fd_pr__pfet_01v8 w=200   l=0.15 ad=58 as=58 pd=400.6 ps=400.6
 
 * ------------------------------------------------------------------------------
-* Baseline, 2 x 2.25 kohm
+* Resistors and shunt switch
 * ------------------------------------------------------------------------------
-XRA        NA     VCM    VSS  sky130_fd_pr__res_high_po w=1.41 l=8.5
-XRB        VCM    NB     VSS  sky130_fd_pr__res_high_po w=1.41 l=8.5
-
-* ------------------------------------------------------------------------------
-* Shunt, 2 x 225 kohm and switch
-* ------------------------------------------------------------------------------
-* The switch sits between the two halves, so both its terminals stay near VCM.
-XRSA       NA     SA     VSS  sky130_fd_pr__res_high_po w=0.35 l=224
-XRSB       SB     NB     VSS  sky130_fd_pr__res_high_po w=0.35 l=224
+* The switch sits between the two shunt halves, so both its terminals stay near VCM.
+XRES       NA     NB     VCM    SA     SB     VSS    test_resistors
 XMSWN       SA     SHUNT  SB     VSS  sky130_fd_pr__nfet_01v8 w=100   l=0.15 ad=29 as=29 pd=200.6 ps=200.6  $ W 100 keeps the closed switch near 0.2% of the shunt at the slow corner
 XMSWP       SA     SHB    SB     VDD  sky130_fd_pr__pfet_01v8 w=100   l=0.15 ad=29 as=29 pd=200.6 ps=200.6
 
