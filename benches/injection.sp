@@ -7,7 +7,7 @@ injection: first-stage input node DC shift from leakage and charge injection
 * an even number of cycles. The charge the node gains per cycle, plus the
 * charge its SC resistor removes, is what leakage and injection bring. The
 * steady DC shift is that charge over the SC resistor's charge per volt per
-* cycle, as measured by the sc_resistor bench.
+* cycle, measured in the same run on a spare pair of SC resistor cells.
 * The node capacitances are the stage's MIM units from the kit's own
 * capacitance parameters. Gate and junction capacitance on the node are left
 * out, as they are a few percent of Cin + Cf.
@@ -15,11 +15,7 @@ injection: first-stage input node DC shift from leakage and charge injection
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
 
-* The sc_resistor bench measures 4.46 fC per volt per cycle at tt, 0.1675 of its
-* 3.5 um unit capacitor, and the ratio is scaled here with the corner's MIM.
-.param ceff_ratio = 0.1675
-.param sc_w     = 3.5
-.param ceff     = {ceff_ratio * sw_cap_mim_ca * (sc_w + sw_cap_mim_dw * 1e6)^2}
+.param dv       = 10m
 .param unit_w   = 22.2
 .param cunit    = {sw_cap_mim_ca * (unit_w + sw_cap_mim_dw * 1e6)^2}
 .param period   = 1m
@@ -28,7 +24,7 @@ injection: first-stage input node DC shift from leakage and charge injection
 .param t_first  = 6.25m
 .param t_last   = {t_first + cycles * period}
 
-.csparam ceff   = {ceff}
+.csparam dv     = {dv}
 .csparam cin    = {10 * cunit}
 .csparam cf     = {cunit}
 .csparam cycles = {cycles}
@@ -81,6 +77,24 @@ cs2p    s2p     0       5p
 cs2n    s2n     0       5p
 
 * ------------------------------------------------------------------------------
+* Spare SC resistors for the charge per volt
+* ------------------------------------------------------------------------------
+* Two cells carry opposite 10 mV differences on their own drivers of the same
+* phases, so that the difference of their charges removes their injection.
+xscph1  ph1in  0 0 vbench vbench scph1  sky130_fd_sc_hd__inv_1
+xscph2  ph2in  0 0 vbench vbench scph2  sky130_fd_sc_hd__inv_1
+vscap   scsap   0       {vcm + dv/2}
+vscbp   scsbp   0       {vcm - dv/2}
+vscan   scsan   0       {vcm - dv/2}
+vscbn   scsbn   0       {vcm + dv/2}
+rscap   scsap   scap    1k
+rscbp   scsbp   scbp    1k
+rscan   scsan   scan    1k
+rscbn   scsbn   scbn    1k
+xscpos  scap scbp scph1 scph2 vdd 0 sc_resistor
+xscneg  scan scbn scph1 scph2 vdd 0 sc_resistor
+
+* ------------------------------------------------------------------------------
 * Known answer
 * ------------------------------------------------------------------------------
 * 1 fF whose far plate falls 0.1 V at each PH1 cycle, its near plate held by
@@ -100,8 +114,15 @@ rkin    kin     vcm     1meg
 
 .control
 set num_threads=1
-save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xstage1.gb) v(xstage2.ga) v(xstage2.gb)
+save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xstage1.gb) v(xstage2.ga) v(xstage2.gb) i(vscap) i(vscan)
 tran 0.5u $&t_last 0 1u
+
+* ------------------------------------------------------------------------------
+* SC resistor charge per volt per cycle
+* ------------------------------------------------------------------------------
+meas tran q_pos integ i(vscap) from=$&t_first to=$&t_last
+meas tran q_neg integ i(vscan) from=$&t_first to=$&t_last
+let ceff = -(q_pos - q_neg) / 2 / cycles / dv
 
 * ------------------------------------------------------------------------------
 * Net charge per cycle
