@@ -79,10 +79,10 @@ cs2n    s2n     0       5p
 * ------------------------------------------------------------------------------
 * Spare SC resistors for the charge per volt
 * ------------------------------------------------------------------------------
-* Two cells carry opposite 10 mV differences on their own drivers of the same
-* phases, so that the difference of their charges removes their injection.
-xscph1  ph1in  0 0 vbench vbench scph1  sky130_fd_sc_hd__inv_1
-xscph2  ph2in  0 0 vbench vbench scph2  sky130_fd_sc_hd__inv_1
+* Two cells carry opposite 10 mV differences, so that the difference of their
+* charges removes their injection. They share the stages' phase drivers. With
+* drivers of their own, edges a few ns from the stages' stopped the run at
+* 2 ms at fast (timestep too small).
 vscap   scsap   0       {vcm + dv/2}
 vscbp   scsbp   0       {vcm - dv/2}
 vscan   scsan   0       {vcm - dv/2}
@@ -91,8 +91,8 @@ rscap   scsap   scap    1k
 rscbp   scsbp   scbp    1k
 rscan   scsan   scan    1k
 rscbn   scsbn   scbn    1k
-xscpos  scap scbp scph1 scph2 vdd 0 sc_resistor
-xscneg  scan scbn scph1 scph2 vdd 0 sc_resistor
+xscpos  scap scbp ph1 ph2 vdd 0 sc_resistor
+xscneg  scan scbn ph1 ph2 vdd 0 sc_resistor
 
 * ------------------------------------------------------------------------------
 * Known answer

@@ -7,8 +7,8 @@ noise: preamplifier input noise at 9.5 kHz and in the ECG band
 * no charge and .noise sees none of their noise, so their 4kT/Req current noise
 * is added by hand, referred to the input through Cin, and summed in power with
 * the .noise result. Body and source resistors are noiseless, so each figure is
-* the circuit's own noise. Their Req comes from a pair of spare SC resistor
-* cells switched in the same run (sc_resistor bench method).
+* the circuit's own noise. The SC resistors' Req comes from a pair of spare
+* cells switched in the same run, measured as the sc_resistor bench does.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
@@ -17,6 +17,8 @@ noise: preamplifier input noise at 9.5 kHz and in the ECG band
 .param dv         = 10m
 .csparam f_clock  = {f_clock}
 .csparam dv       = {dv}
+.csparam sc_start = 2m
+.csparam sc_stop  = 4m
 .csparam f_low    = 0.5
 .csparam f_high   = 150
 .csparam f_spot   = 9.5k
@@ -181,7 +183,8 @@ set amp_spot = "$&amp_spot"
 * Largest contributors at 9.5 kHz
 * ------------------------------------------------------------------------------
 * Shares of the output noise power, by device group of the two stages. The
-* listed share shows that no group outside the list is large.
+* groups follow the cells' instance names and must be edited with them. The
+* listed share shows that no device outside the list is large.
 let total_power = onoise_spectrum[1]^2
 let share = vector(24)
 let share[0] = (onoise.m.xstage1.xptail0.msky130_fd_pr__pfet_01v8_lvt[1]^2 + onoise.m.xstage1.xptail1.msky130_fd_pr__pfet_01v8_lvt[1]^2
@@ -280,16 +283,17 @@ end
 * ------------------------------------------------------------------------------
 * SC resistor charge per volt per cycle
 * ------------------------------------------------------------------------------
-* Gear integration as in the sc_resistor bench. With this deck's tolerances
-* the spare pair reads within 0.1% of a run at abstol 1e-15, chgtol 1e-18 and
-* reltol 1e-6, which stall at a phase edge with the whole chain in the matrix.
+* Gear integration as in the sc_resistor bench. The charge tolerance sets the
+* accuracy: at fast the default reads 23% high, and chgtol 1e-18 alone reads
+* within 0.5% of the sc_resistor bench's tolerances (abstol 1e-15 and reltol
+* 1e-6 as well), which stall at a phase edge with the whole chain in the matrix.
 delete all
 save i(vscap) i(vscan)
-option method=gear
-tran 1u 4m
-meas tran q_pos integ i(vscap) from=2m to=4m
-meas tran q_neg integ i(vscan) from=2m to=4m
-let ceff = -(q_pos - q_neg) / 2 / 2 / dv
+option chgtol=1e-18 method=gear
+tran 1u $&sc_stop
+meas tran q_pos integ i(vscap) from=$&sc_start to=$&sc_stop
+meas tran q_neg integ i(vscan) from=$&sc_start to=$&sc_stop
+let ceff = -(q_pos - q_neg) / 2 / ((sc_stop - sc_start) * f_clock) / dv
 let req = 1 / (f_clock * ceff)
 let ceff_ff = ceff * 1e15
 let req_gohm = req / 1e9

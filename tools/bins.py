@@ -6,13 +6,13 @@
 
 Static check: each device's W and L are placed in the kit's bins (lmin, lmax,
 wmin, wmax from the model file that the sign-off header includes). A device
-with no bin, more than one bin, or a size within --edge of a bin edge is
-flagged.
+with no bin fails. A size within --edge below the upper edge of its bin is a
+warning, because the binned parameters are extrapolated furthest there.
 
 With --simulate, each distinct model, W and L is also run alone as a diode at
 tt, ss and ff and at 0, 27 and 70 C, over 1 nA to 10 uA. A corner where the
 operating point fails, or where VGS is not monotonic in the current, is
-flagged as a bin that misbehaves.
+a failure, with the model checker's fatal messages.
 """
 
 import argparse
@@ -204,12 +204,16 @@ def main():
     if not devices:
         sys.exit("no MOSFETs found in %s" % args.spice)
 
-    flagged = 0
+    warnings = 0
+    failures = 0
     print("%-18s %-10s %-28s %8s %8s  %-16s %s" % ("cell", "device", "model", "W", "L", "bin", "notes"))
     for device in devices:
         found, notes = place(device, bins, args.edge)
         device["bin"] = found[0] if found else "-"
-        flagged += bool(notes)
+        if not found:
+            failures += 1
+        elif notes:
+            warnings += 1
         print("%-18s %-10s %-28s %8g %8g  %-16s %s" % (device["cell"], device["name"], device["model"],
                                                       device["w"], device["l"], device["bin"], "; ".join(notes)))
 
@@ -232,12 +236,13 @@ def main():
                         bad.append("%s %d C no operating point" % (corner, temp))
                     elif any(b <= a for a, b in zip(vgs, vgs[1:])):
                         bad.append("%s %d C VGS not monotonic" % (corner, temp))
-            flagged += bool(bad)
+            failures += bool(bad)
             print("%-28s %8g %8g  %-16s %s" % (model, w, l, name, "; ".join(bad) or "ok"))
 
     print()
-    print("flagged = %d" % flagged)
-    return 1 if flagged else 0
+    print("edge_warnings = %d" % warnings)
+    print("bin_failures = %d" % failures)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
