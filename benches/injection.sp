@@ -8,6 +8,9 @@ injection: first-stage input node DC shift from leakage and charge injection
 * charge its SC resistor removes, is what leakage and injection bring. The
 * steady DC shift is that charge over the SC resistor's charge per volt per
 * cycle, measured in the same run on a spare pair of SC resistor cells.
+* The spare cells stay open through the main run and switch in a second,
+* shorter one with the stages' phases held. Switching them alongside the
+* stages stopped every trial run between 2 and 14 ms (timestep too small).
 * The node capacitances are the stage's MIM units from the kit's own
 * capacitance parameters. Gate and junction capacitance on the node are left
 * out, as they are a few percent of Cin + Cf.
@@ -25,6 +28,9 @@ injection: first-stage input node DC shift from leakage and charge injection
 .param t_last   = {t_first + cycles * period}
 
 .csparam dv     = {dv}
+.csparam vdd_v  = {vdd}
+.csparam sc_start = 3m
+.csparam sc_stop  = 5m
 .csparam cin    = {10 * cunit}
 .csparam cf     = {cunit}
 .csparam cycles = {cycles}
@@ -80,9 +86,12 @@ cs2n    s2n     0       5p
 * Spare SC resistors for the charge per volt
 * ------------------------------------------------------------------------------
 * Two cells carry opposite 10 mV differences, so that the difference of their
-* charges removes their injection. They share the stages' phase drivers. With
-* drivers of their own, edges a few ns from the stages' stopped the run at
-* 2 ms at fast (timestep too small).
+* charges removes their injection. Their phase sources start flat (both
+* phases low) and get their pulses after the main run.
+vscph1  scph1in 0       pulse({vdd} {vdd} 10u 5n 5n 480u {period})
+vscph2  scph2in 0       pulse({vdd} {vdd} 510u 5n 5n 480u {period})
+xscph1  scph1in 0 0 vbench vbench scph1 sky130_fd_sc_hd__inv_1
+xscph2  scph2in 0 0 vbench vbench scph2 sky130_fd_sc_hd__inv_1
 vscap   scsap   0       {vcm + dv/2}
 vscbp   scsbp   0       {vcm - dv/2}
 vscan   scsan   0       {vcm - dv/2}
@@ -91,8 +100,8 @@ rscap   scsap   scap    1k
 rscbp   scsbp   scbp    1k
 rscan   scsan   scan    1k
 rscbn   scsbn   scbn    1k
-xscpos  scap scbp ph1 ph2 vdd 0 sc_resistor
-xscneg  scan scbn ph1 ph2 vdd 0 sc_resistor
+xscpos  scap scbp scph1 scph2 vdd 0 sc_resistor
+xscneg  scan scbn scph1 scph2 vdd 0 sc_resistor
 
 * ------------------------------------------------------------------------------
 * Known answer
@@ -118,13 +127,6 @@ save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xst
 tran 0.5u $&t_last 0 1u
 
 * ------------------------------------------------------------------------------
-* SC resistor charge per volt per cycle
-* ------------------------------------------------------------------------------
-meas tran q_pos integ i(vscap) from=$&t_first to=$&t_last
-meas tran q_neg integ i(vscan) from=$&t_first to=$&t_last
-let ceff = -(q_pos - q_neg) / 2 / cycles / dv
-
-* ------------------------------------------------------------------------------
 * Net charge per cycle
 * ------------------------------------------------------------------------------
 * The same measure for every node, from its own Cin and Cf sides.
@@ -134,6 +136,7 @@ meas tran g1_k find v(kin) at=$&t_last
 meas tran o0_k find v(stair) at=$&t_first
 meas tran o1_k find v(stair) at=$&t_last
 let q_known = 1e-15 * ((g1_k - o1_k) - (g0_k - o0_k)) / cycles
+set q_known = "$&q_known"
 
 meas tran g0_s1a find v(xstage1.ga) at=$&t_first
 meas tran g1_s1a find v(xstage1.ga) at=$&t_last
@@ -143,7 +146,9 @@ meas tran o0_s1a find v(s1n) at=$&t_first
 meas tran o1_s1a find v(s1n) at=$&t_last
 let gap_s1a = v(xstage1.ga) - v(s1n)
 meas tran gap_avg_s1a avg gap_s1a from=$&t_first to=$&t_last
-let q_s1a = (cin * ((g1_s1a - i1_s1a) - (g0_s1a - i0_s1a)) + cf * ((g1_s1a - o1_s1a) - (g0_s1a - o0_s1a))) / cycles + ceff * gap_avg_s1a
+let q_s1a = (cin * ((g1_s1a - i1_s1a) - (g0_s1a - i0_s1a)) + cf * ((g1_s1a - o1_s1a) - (g0_s1a - o0_s1a))) / cycles
+set base_s1a = "$&q_s1a"
+set gap_s1a = "$&gap_avg_s1a"
 
 meas tran g0_s1b find v(xstage1.gb) at=$&t_first
 meas tran g1_s1b find v(xstage1.gb) at=$&t_last
@@ -153,7 +158,9 @@ meas tran o0_s1b find v(s1p) at=$&t_first
 meas tran o1_s1b find v(s1p) at=$&t_last
 let gap_s1b = v(xstage1.gb) - v(s1p)
 meas tran gap_avg_s1b avg gap_s1b from=$&t_first to=$&t_last
-let q_s1b = (cin * ((g1_s1b - i1_s1b) - (g0_s1b - i0_s1b)) + cf * ((g1_s1b - o1_s1b) - (g0_s1b - o0_s1b))) / cycles + ceff * gap_avg_s1b
+let q_s1b = (cin * ((g1_s1b - i1_s1b) - (g0_s1b - i0_s1b)) + cf * ((g1_s1b - o1_s1b) - (g0_s1b - o0_s1b))) / cycles
+set base_s1b = "$&q_s1b"
+set gap_s1b = "$&gap_avg_s1b"
 
 meas tran g0_s2a find v(xstage2.ga) at=$&t_first
 meas tran g1_s2a find v(xstage2.ga) at=$&t_last
@@ -163,7 +170,9 @@ meas tran o0_s2a find v(s2n) at=$&t_first
 meas tran o1_s2a find v(s2n) at=$&t_last
 let gap_s2a = v(xstage2.ga) - v(s2n)
 meas tran gap_avg_s2a avg gap_s2a from=$&t_first to=$&t_last
-let q_s2a = (cin * ((g1_s2a - i1_s2a) - (g0_s2a - i0_s2a)) + cf * ((g1_s2a - o1_s2a) - (g0_s2a - o0_s2a))) / cycles + ceff * gap_avg_s2a
+let q_s2a = (cin * ((g1_s2a - i1_s2a) - (g0_s2a - i0_s2a)) + cf * ((g1_s2a - o1_s2a) - (g0_s2a - o0_s2a))) / cycles
+set base_s2a = "$&q_s2a"
+set gap_s2a = "$&gap_avg_s2a"
 
 meas tran g0_s2b find v(xstage2.gb) at=$&t_first
 meas tran g1_s2b find v(xstage2.gb) at=$&t_last
@@ -173,12 +182,34 @@ meas tran o0_s2b find v(s2p) at=$&t_first
 meas tran o1_s2b find v(s2p) at=$&t_last
 let gap_s2b = v(xstage2.gb) - v(s2p)
 meas tran gap_avg_s2b avg gap_s2b from=$&t_first to=$&t_last
-let q_s2b = (cin * ((g1_s2b - i1_s2b) - (g0_s2b - i0_s2b)) + cf * ((g1_s2b - o1_s2b) - (g0_s2b - o0_s2b))) / cycles + ceff * gap_avg_s2b
+let q_s2b = (cin * ((g1_s2b - i1_s2b) - (g0_s2b - i0_s2b)) + cf * ((g1_s2b - o1_s2b) - (g0_s2b - o0_s2b))) / cycles
+set base_s2b = "$&q_s2b"
+set gap_s2b = "$&gap_avg_s2b"
+
+* ------------------------------------------------------------------------------
+* SC resistor charge per volt per cycle
+* ------------------------------------------------------------------------------
+* At fast this run stopped at the first edges (timestep too small) with
+* abstol 1e-15. At abstol 1e-12, with chgtol and reltol as above, the pair
+* reads 3.519 fF against 3.528 fF on the sc_resistor bench at fast and 70 C.
+option abstol=1e-12
+alter @vph1in[pulse] = [ $&vdd_v $&vdd_v 10u 5n 5n 480u 1m ]
+alter @vph2in[pulse] = [ $&vdd_v $&vdd_v 510u 5n 5n 480u 1m ]
+alter @vscph1[pulse] = [ $&vdd_v 0 10u 5n 5n 480u 1m ]
+alter @vscph2[pulse] = [ $&vdd_v 0 510u 5n 5n 480u 1m ]
+tran 0.5u $&sc_stop 0 1u
+meas tran q_pos integ i(vscap) from=$&sc_start to=$&sc_stop
+meas tran q_neg integ i(vscan) from=$&sc_start to=$&sc_stop
+let ceff = -(q_pos - q_neg) / 2 / ((sc_stop - sc_start) / 1e-3) / dv
 
 * ------------------------------------------------------------------------------
 * DC shift
 * ------------------------------------------------------------------------------
-let known_answer_fc = q_known * 1e15
+let q_s1a = $base_s1a + ceff * $gap_s1a
+let q_s1b = $base_s1b + ceff * $gap_s1b
+let q_s2a = $base_s2a + ceff * $gap_s2a
+let q_s2b = $base_s2b + ceff * $gap_s2b
+let known_answer_fc = $q_known * 1e15
 let stage1_a_fc = q_s1a * 1e15
 let stage1_b_fc = q_s1b * 1e15
 let stage2_a_fc = q_s2a * 1e15
