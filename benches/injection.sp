@@ -191,14 +191,10 @@ set gap_s2b = "$&gap_avg_s2b"
 * ------------------------------------------------------------------------------
 alter @vph1in[pulse] = [ $&vdd_v $&vdd_v 10u 5n 5n 480u 1m ]
 alter @vph2in[pulse] = [ $&vdd_v $&vdd_v 510u 5n 5n 480u 1m ]
-alter @vscph1[pulse] = [ $&vdd_v 0 10u 5n 5n 480u 1m ]
-alter @vscph2[pulse] = [ $&vdd_v 0 510u 5n 5n 480u 1m ]
-* At fast this run stopped at the spare cells' first edges (timestep too
-* small) with abstol 1e-15, and with abstol 1e-12 set ahead of the alters.
-* At abstol 1e-12 set after them, with chgtol and reltol as above, the pair
-* reads 3.519 fF per volt per cycle against 3.528 fF on the sc_resistor bench
-* at fast and 70 C.
-option abstol=1e-12
+* The spare phases rise and fall in 100 ns. With 5 ns edges this run stopped
+* at their first edges at fast (timestep too small).
+alter @vscph1[pulse] = [ $&vdd_v 0 10u 100n 100n 400u 1m ]
+alter @vscph2[pulse] = [ $&vdd_v 0 510u 100n 100n 400u 1m ]
 tran 0.5u $&sc_stop 0 1u
 meas tran q_pos integ i(vscap) from=$&sc_start to=$&sc_stop
 meas tran q_neg integ i(vscan) from=$&sc_start to=$&sc_stop
