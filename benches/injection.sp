@@ -191,8 +191,9 @@ set gap_s2b = "$&gap_avg_s2b"
 * ------------------------------------------------------------------------------
 alter @vph1in[pulse] = [ $&vdd_v $&vdd_v 10u 5n 5n 480u 1m ]
 alter @vph2in[pulse] = [ $&vdd_v $&vdd_v 510u 5n 5n 480u 1m ]
-* The spare phases rise and fall in 100 ns. With 5 ns edges this run stopped
-* at their first edges at fast (timestep too small).
+* The spare phases rise and fall in 100 ns. At fast through signoff the main
+* run stops at 4.01 ms (timestep too small) while the spare cells are in the
+* circuit, in either held state; a direct ngspice run of the same deck ends.
 alter @vscph1[pulse] = [ $&vdd_v 0 10u 100n 100n 400u 1m ]
 alter @vscph2[pulse] = [ $&vdd_v 0 510u 100n 100n 400u 1m ]
 tran 0.5u $&sc_stop 0 1u
