@@ -1,4 +1,4 @@
-ecg: ECG gain at 10 Hz, preamplifier input to ECG output
+ecg: ECG gain at 10 Hz, preamplifier input to ECG output, demodulators switching
 * ==============================================================================
 * ecg.sp  ECG gain through both preamplifier stages and ecg_lpf
 * ==============================================================================
@@ -9,6 +9,7 @@ ecg: ECG gain at 10 Hz, preamplifier input to ECG output
 .param f_ecg   = 10
 .param release = 8m
 .param period  = 1m
+.param chop    = 105.263u
 
 * ------------------------------------------------------------------------------
 * Supply and references
@@ -42,9 +43,13 @@ xinv1   ph1b 0 0 vdd vdd ph1 sky130_fd_sc_hd__inv_1
 xinv2   ph2b 0 0 vdd vdd ph2 sky130_fd_sc_hd__inv_1
 xinvs   setb 0 0 vdd vdd settle sky130_fd_sc_hd__inv_1
 
-* demodulators held in one phase, the carrier being off
-vphi    phi     0     {vdd}
-vphq    phq     0     0
+* The demodulators switch as in operation with the carrier off: PHI at 9.5 kHz
+* and PHQ a quarter period later. Held phases would hide the load of the
+* chopped ECG on stage 2.
+vphib   phib    0     pulse({vdd} 0 0 3n 3n {chop/2 - 3n} {chop})
+vphqb   phqb    0     pulse({vdd} 0 {chop/4} 3n 3n {chop/2 - 3n} {chop})
+xinvi   phib 0 0 vdd vdd phi sky130_fd_sc_hd__inv_1
+xinvq   phqb 0 0 vdd vdd phq sky130_fd_sc_hd__inv_1
 
 * ------------------------------------------------------------------------------
 * Chain and loads
@@ -62,19 +67,19 @@ xbbq    dqp dqn qop qon settle irefq vdd 0 baseband_lpf
 .control
 set num_threads=1
 save v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n) i(vdd1) i(vdd2)
-tran 10u 0.3 0 20u
+tran 10u 0.12 0 20u
 
-meas tran stage1_ua avg i(vdd1) from=0.1 to=0.3
-meas tran stage2_ua avg i(vdd2) from=0.1 to=0.3
+meas tran stage1_ua avg i(vdd1) from=0.02 to=0.12
+meas tran stage2_ua avg i(vdd2) from=0.02 to=0.12
 let stage1_supply_ua = -stage1_ua*1e6
 let stage2_supply_ua = -stage2_ua*1e6
 echo "stage1_supply_ua = $&stage1_supply_ua"
 echo "stage2_supply_ua = $&stage2_supply_ua"
 
-* fit over the two whole cycles from 0.1 s to 0.3 s
+* fit over the one whole cycle from 20 ms to 120 ms
 linearize v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n)
 let t    = time
-let win  = t ge 0.1
+let win  = t ge 0.02
 let vin  = (v(ra) - v(la))*win
 let vmid = (v(o2p) - v(o2n))*win
 let vout = (v(ecgp) - v(ecgn))*win

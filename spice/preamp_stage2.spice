@@ -1,5 +1,5 @@
 * ==============================================================================
-* preamp_stage2.spice  second preamplifier stage, gain 10
+* preamp_stage2.spice  second preamplifier stage, gain 10, two-stage OTA
 * ==============================================================================
 .subckt preamp_stage2 INP INN OUTP OUTN VCM PH1 PH2 SETTLE IREF VDD VSS
 
@@ -50,8 +50,8 @@ xnsinka8  fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.
 xnsinka9  fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
 xnsinka10 fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
 xnsinka11 fa      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
-xncasa    OUTN    vcn     fa      VSS   sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 23, L 1 (nfet_01v8 tt table)
-xpcasa    OUTN    vcp     ta      VDD   sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 15, L 2 (pfet_01v8_lvt tt table)
+xncasa    ya      vcn     fa      VSS   sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ gm/ID 23, L 1 (nfet_01v8 tt table)
+xpcasa    ya      vcp     ta      VDD   sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ gm/ID 15, L 2 (pfet_01v8_lvt tt table)
 xpsrca    ta      IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=33.75 l=2 ad=9.7875 as=9.7875 pd=68.08 ps=68.08 $ gm/ID 17, L 2, 0.9 uA (pfet_01v8_lvt tt table)
 xnsinkb0  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
 xnsinkb1  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
@@ -65,13 +65,26 @@ xnsinkb8  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.
 xnsinkb9  fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
 xnsinkb10 fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
 xnsinkb11 fb      vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66
-xncasb    OUTP    vcn     fb      VSS   sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpcasb    OUTP    vcp     tb      VDD   sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
+xncasb    yb      vcn     fb      VSS   sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpcasb    yb      vcp     tb      VDD   sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58
 xpsrcb    tb      IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=33.75 l=2 ad=9.7875 as=9.7875 pd=68.08 ps=68.08
 
-* bandwidth-setting load
-xcloadp   OUTP    VSS     sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3 $ 4.1 pF, sets the closed-loop bandwidth
-xcloadn   OUTN    VSS     sky130_fd_pr__cap_mim_m3_1 w=45.3 l=45.3
+* ------------------------------------------------------------------------------
+* Output stage
+* ------------------------------------------------------------------------------
+* The demodulators chop the ECG into the baseband prefilters, so each output
+* carries about 5 Mohm at 20 Hz. A single stage held to 28 kHz has a loop gain
+* near 5 into that load and loses 1.4 dB, so a common-source stage follows the
+* cascodes. Each side crosses over: ya drives OUTP and yb drives OUTN.
+xpouta    OUTP    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58 $ 1.2 uA (pfet_01v8_lvt tt table)
+xnouta    OUTP    ya      VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18 $ gm/ID 15, L 1, ya near 0.68 V (nfet_01v8 tt table)
+xpoutb    OUTN    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=45 l=2 ad=13.05 as=13.05 pd=90.58 ps=90.58
+xnoutb    OUTN    yb      VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.232 as=0.232 pd=2.18 ps=2.18
+
+* Cc returns to the cascode sources, not to ya and yb, so there is no
+* right-half-plane zero near the common-mode crossover.
+xccp      OUTP    fa      sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ 6.7 pF, sets the closed-loop bandwidth
+xccn      OUTN    fb      sky130_fd_pr__cap_mim_m3_1 w=58 l=58
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -90,8 +103,8 @@ xcmsetpp  cms     settleb OUTP    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 xcmsetnn  cms     SETTLE  OUTN    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmsetnp  cms     settleb OUTN    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmtail   cmt     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 400 nA
-xcmsens   cmdump  cms     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 15, L 2, keeps the tail in saturation at 1.6 V (pfet_01v8_lvt tt table)
-xcmref    vcmfb   VCM     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcmsens   vcmfb   cms     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 15, L 2, keeps the tail in saturation at 1.6 V (pfet_01v8_lvt tt table)
+xcmref    cmdump  VCM     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * The diode is cascoded like the sinks, so that it sees their drain voltage and
 * the pair balances at the designed current. The dump side matches it.
 xncmd     cmx     vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66 $ one 200 nA unit
