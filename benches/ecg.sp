@@ -7,7 +7,7 @@ ecg: ECG gain at 10 Hz, preamplifier input to ECG output, demodulators switching
 
 .param ecg_mv  = 2
 .param f_ecg   = 10
-.param release = 8m
+.param release = 3m
 .param period  = 1m
 .param chop    = 105.263u
 
@@ -67,19 +67,19 @@ xbbq    dqp dqn qop qon settle irefq vdd 0 baseband_lpf
 .control
 set num_threads=1
 save v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n) i(vdd1) i(vdd2)
-tran 10u 0.12 0 20u
+tran 10u 0.105 0 20u
 
-meas tran stage1_ua avg i(vdd1) from=0.02 to=0.12
-meas tran stage2_ua avg i(vdd2) from=0.02 to=0.12
+meas tran stage1_ua avg i(vdd1) from=0.005 to=0.105
+meas tran stage2_ua avg i(vdd2) from=0.005 to=0.105
 let stage1_supply_ua = -stage1_ua*1e6
 let stage2_supply_ua = -stage2_ua*1e6
 echo "stage1_supply_ua = $&stage1_supply_ua"
 echo "stage2_supply_ua = $&stage2_supply_ua"
 
-* fit over the one whole cycle from 20 ms to 120 ms
+* fit over the one whole cycle from 5 ms to 105 ms
 linearize v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n)
 let t    = time
-let win  = t ge 0.02
+let win  = t ge 0.005
 let vin  = (v(ra) - v(la))*win
 let vmid = (v(o2p) - v(o2n))*win
 let vout = (v(ecgp) - v(ecgn))*win

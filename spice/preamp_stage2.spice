@@ -103,6 +103,7 @@ xcmsetpp  cms     settleb OUTP    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 xcmsetnn  cms     SETTLE  OUTN    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmsetnp  cms     settleb OUTN    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmtail   cmt     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 400 nA
+* The output stage inverts, so the sensed side drives the diode.
 xcmsens   vcmfb   cms     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 15, L 2, keeps the tail in saturation at 1.6 V (pfet_01v8_lvt tt table)
 xcmref    cmdump  VCM     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * The diode is cascoded like the sinks, so that it sees their drain voltage and
