@@ -52,7 +52,7 @@ xinvs   setb 0 0 vdd vdd settle sky130_fd_sc_hd__inv_1
 * Stage 2 and its loads
 * ------------------------------------------------------------------------------
 xs2     s1p s1n o2p o2n vcm ph1 ph2 settle iref2 vdd2 0 preamp_stage2
-xecg    o2p o2n ecgp ecgn irefe vdd 0 ecg_lpf
+xecg    o2p o2n ecgp ecgn settle irefe vdd 0 ecg_lpf
 xdemi   o2p o2n dip din phi vdd 0 demodulator
 xdemq   o2p o2n dqp dqn phq vdd 0 demodulator
 xbbi    dip din iop ion settle irefi vddbb 0 baseband_lpf
