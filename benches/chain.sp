@@ -1,7 +1,11 @@
-chain: whole DEVLA circuit, full code, ECG and a 1 ohm step
+chain: whole DEVLA circuit, full code, ECG and a 1 ohm step against a twin
 * ==============================================================================
 * chain.sp  whole-chain respiration and ECG gain, supply current
 * ==============================================================================
+* Two identical analog cores run side by side on the same sequencer outputs,
+* and only the first sees the 1 ohm step. Their I outputs differ by the
+* step's response alone, so the ECG feedthrough and the settling after the
+* code is applied cancel exactly.
 
 .param supply_start = 1
 .param test_mode    = 0
@@ -12,24 +16,40 @@ chain: whole DEVLA circuit, full code, ECG and a 1 ohm step
 .param ecg_mv   = 2
 .param fecg     = 20
 .param trelease = 8.01m
-.param rstep    = 1
-.param fit_from = 25m
-.param tstep    = 32m
-.param tstop    = 55m
-.csparam rstep    = {rstep}
-.csparam fecg     = {fecg}
+.param tstep    = 10m
+.param fit_from = 17m
+.param tstop    = 40m
 .csparam fit_from = {fit_from}
-.csparam tstep    = {tstep}
 .csparam tstop    = {tstop}
 
 * ------------------------------------------------------------------------------
-* Body, ECG and the 1 ohm step
+* Supplies
+* ------------------------------------------------------------------------------
+vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
+vddref  vddref  0       pwl(0 {vdd*supply_start} 100u {vdd})
+
+* ------------------------------------------------------------------------------
+* Bodies, ECG and the 1 ohm step
 * ------------------------------------------------------------------------------
 * The ECG crosses zero as the sequencer releases SETTLE (8th PH1 edge after
 * reset), so that Cin stores no ECG sample and the run starts in the steady
 * state that the rows describe, not on a stored offset decaying at 0.6 Hz.
-xbody   ra la vcm ea eb body_model rstep={rstep} tstep={tstep}
+* The step comes while PRECHARGE holds the baseband fast, so the difference
+* has settled when PRECHARGE ends.
+xbody   ra la vcm ea eb body_model rstep=1 tstep={tstep}
 vecg    ea      eb      sin(0 {ecg_mv*1m} {fecg} 0 0 {-360*fecg*trelease})
+xbodyr  rar lar vcmr ear ebr body_model
+vecgr   ear     ebr     sin(0 {ecg_mv*1m} {fecg} 0 0 {-360*fecg*trelease})
+
+* ------------------------------------------------------------------------------
+* Rigs
+* ------------------------------------------------------------------------------
+xa      vdd vcm ra la ecgp ecgn ioutp ioutn qoutp qoutn
++       phcin phiin phqin ph1in ph2in rstin testin codein chain_rig
+xb      vddref vcmr rar lar ecgpr ecgnr ioutpr ioutnr qoutpr qoutnr
++       phcin phiin phqin ph1in ph2in xa.xdut.settle xa.xdut.precharge
++       xa.xdut.test_en xa.xdut.shunt xa.xdut.b3 xa.xdut.b2 xa.xdut.b1 xa.xdut.b0
++       chain_twin
 
 * ------------------------------------------------------------------------------
 * ECG probes
@@ -51,7 +71,7 @@ cprobeo2 pof   0    159n
 .control
 set num_threads=1
 option reltol=1e-4 chgtol=1e-12
-save v(half) v(ra) v(la) v(phi) v(pif) v(pof) v(ecgp) v(ecgn) v(ioutp) v(ioutn) i(vdd)
+save v(half) v(ra) v(la) v(xa.phi) v(pif) v(pof) v(ecgp) v(ecgn) v(ioutp) v(ioutn) v(ioutpr) v(ioutnr) i(vdd)
 tran 20u $&tstop
 
 * ------------------------------------------------------------------------------
@@ -60,11 +80,23 @@ tran 20u $&tstop
 * The carrier current is the demodulated baseline over the body's 4.5 kohm,
 * and the step's input is that current times 1 ohm.
 let vin    = v(ra) - v(la)
-let sign   = 2 * (v(phi) gt v(half)) - 1
+let sign   = 2 * (v(xa.phi) gt v(half)) - 1
 let vdemod = vin * sign
-meas tran base_in avg vdemod from=$&fit_from to=$&tstep
+meas tran base_in avg vdemod from=$&fit_from to=$&tstop
 let carrier_ua = base_in / 4.5k * 1e6
-let step_in_uv = base_in / 4.5k * rstep * 1e6
+let step_in_uv = base_in / 4.5k * 1e6
+
+* ------------------------------------------------------------------------------
+* Step at the I output, first rig less its twin
+* ------------------------------------------------------------------------------
+* The two halves of the window must agree, or the difference has not settled.
+let t_mid    = (fit_from + tstop) / 2
+let i_step   = (v(ioutp) - v(ioutn)) - (v(ioutpr) - v(ioutnr))
+meas tran step_a avg i_step from=$&fit_from to=$&t_mid
+meas tran step_b avg i_step from=$&t_mid to=$&tstop
+let step_out_uv   = (step_a + step_b) / 2 * 1e6
+let step_drift_uv = (step_b - step_a) * 1e6
+let resp_gain_db  = 20 * log10(step_out_uv / step_in_uv)
 
 * ------------------------------------------------------------------------------
 * Supply current with every path on
@@ -72,25 +104,25 @@ let step_in_uv = base_in / 4.5k * rstep * 1e6
 meas tran supply_a avg i(vdd) from=$&fit_from to=$&tstop
 let supply_ua = -supply_a * 1e6
 
-* ------------------------------------------------------------------------------
-* Figures, and the I output for the step fit
-* ------------------------------------------------------------------------------
-* tools/step_fit.py fits the step at the I output and the ECG sine after
-* this run, from fit_from to the end.
-let t_step_ms   = tstep * 1e3
-let fit_from_ms = fit_from * 1e3
-let f_ecg_hz    = fecg
+echo "resp_gain_db = $&resp_gain_db"
+echo "step_out_uv = $&step_out_uv"
+echo "step_drift_uv = $&step_drift_uv"
 echo "supply_ua = $&supply_ua"
 echo "carrier_ua = $&carrier_ua"
 echo "step_in_uv = $&step_in_uv"
-echo "t_step_ms = $&t_step_ms"
-echo "fit_from_ms = $&fit_from_ms"
-echo "f_ecg_hz = $&f_ecg_hz"
 
-linearize v(ecgp) v(ecgn) v(ioutp) v(ioutn) v(pif) v(pof)
-let i_out   = v(ioutp) - v(ioutn)
+* ------------------------------------------------------------------------------
+* ECG sine fit and the plot's waveforms
+* ------------------------------------------------------------------------------
+* tools/sine_gain.py fits the 20 Hz sine from fit_from to the end.
+let f_sine_hz   = 20
+let fit_from_ms = fit_from * 1e3
+echo "f_sine_hz = $&f_sine_hz"
+echo "fit_from_ms = $&fit_from_ms"
+linearize v(pif) v(pof) v(ecgp) v(ecgn) v(ioutp) v(ioutn)
+wrdata sine_waves.txt v(pif) v(pof)
 let ecg_out = v(ecgp) - v(ecgn)
-wrdata i_waves.txt i_out v(pif) v(pof)
+let i_out   = v(ioutp) - v(ioutn)
 wrdata chain_waves.txt ecg_out i_out
 .endc
 .end

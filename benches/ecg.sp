@@ -67,32 +67,25 @@ xbbq    dqp dqn qop qon settle irefq vdd 0 baseband_lpf
 .control
 set num_threads=1
 save v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n) i(vdd1) i(vdd2)
-tran 10u 0.105 0 20u
+tran 10u 55m 0 20u
 
-meas tran stage1_ua avg i(vdd1) from=0.005 to=0.105
-meas tran stage2_ua avg i(vdd2) from=0.005 to=0.105
+meas tran stage1_ua avg i(vdd1) from=5m to=55m
+meas tran stage2_ua avg i(vdd2) from=5m to=55m
 let stage1_supply_ua = -stage1_ua*1e6
 let stage2_supply_ua = -stage2_ua*1e6
 echo "stage1_supply_ua = $&stage1_supply_ua"
 echo "stage2_supply_ua = $&stage2_supply_ua"
 
-* fit over the one whole cycle from 5 ms to 105 ms
+* ------------------------------------------------------------------------------
+* Waveforms for the sine fit
+* ------------------------------------------------------------------------------
+* tools/sine_gain.py fits the 10 Hz sine over the half period from 5 to 55 ms.
+echo "f_sine_hz = 10"
+echo "fit_from_ms = 5"
 linearize v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n)
-let t    = time
-let win  = t ge 0.005
-let vin  = (v(ra) - v(la))*win
-let vmid = (v(o2p) - v(o2n))*win
-let vout = (v(ecgp) - v(ecgn))*win
-let sw = sin(2*pi*10*t)
-let cw = cos(2*pi*10*t)
-let in_amp  = sqrt(mean(vin*sw)^2 + mean(vin*cw)^2)
-let mid_amp = sqrt(mean(vmid*sw)^2 + mean(vmid*cw)^2)
-let out_amp = sqrt(mean(vout*sw)^2 + mean(vout*cw)^2)
-let input_mv = 2*in_amp/mean(win)*1e3
-let preamp_gain_db = db(mid_amp/in_amp)
-let gain_db = db(out_amp/in_amp)
-echo "input_mv = $&input_mv"
-echo "preamp_gain_db = $&preamp_gain_db"
-echo "gain_db = $&gain_db"
+let vin  = v(ra) - v(la)
+let vmid = v(o2p) - v(o2n)
+let vout = v(ecgp) - v(ecgn)
+wrdata sine_waves.txt vin vmid vout
 .endc
 .end

@@ -12,28 +12,32 @@ startup: whole DEVLA circuit from a supply ramp, carrier at full code
 .include $ROOT/benches/whole_chain.spice
 .include $ROOT/benches/body_model.spice
 
-* ------------------------------------------------------------------------------
-* Body, no ECG
-* ------------------------------------------------------------------------------
-xbody   ra la vcm ea eb body_model
-vecg    ea      eb      0
-
 .param tstop = 40m
 .csparam tstop = {tstop}
+
+vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
+
+* ------------------------------------------------------------------------------
+* DEVLA and the body, no ECG
+* ------------------------------------------------------------------------------
+xa      vdd vcm ra la ecgp ecgn ioutp ioutn qoutp qoutn
++       phcin phiin phqin ph1in ph2in rstin testin codein chain_rig
+xbody   ra la vcm ea eb body_model
+vecg    ea      eb      0
 
 .control
 set num_threads=1
 * A charge tolerance of 1 pC cuts the time points at each carrier edge by
 * three, and the trapezoidal rule keeps charge conserved at any step.
 option reltol=1e-4 chgtol=1e-12
-save v(xdut.s1p) v(xdut.s1n) v(xdut.s2p) v(xdut.s2n) v(ecgp) v(ecgn) v(ioutp) v(ioutn)
+save v(xa.xdut.xcore.s1p) v(xa.xdut.xcore.s1n) v(xa.xdut.xcore.s2p) v(xa.xdut.xcore.s2n) v(ecgp) v(ecgn) v(ioutp) v(ioutn)
 tran 20u $&tstop
 let t_last = tstop - 5m
 let t_prev = tstop - 10m
 
 * watched outputs and their final values
-let s1_cm   = (v(xdut.s1p) + v(xdut.s1n)) / 2
-let s2_cm   = (v(xdut.s2p) + v(xdut.s2n)) / 2
+let s1_cm   = (v(xa.xdut.xcore.s1p) + v(xa.xdut.xcore.s1n)) / 2
+let s2_cm   = (v(xa.xdut.xcore.s2p) + v(xa.xdut.xcore.s2n)) / 2
 let ecg_cm  = (v(ecgp) + v(ecgn)) / 2
 let i_cm    = (v(ioutp) + v(ioutn)) / 2
 let i_dm    = v(ioutp) - v(ioutn)

@@ -11,14 +11,16 @@ testmode: whole DEVLA circuit in test mode, shunt step at the I output
 .param t_reset      = 110u
 .include $ROOT/benches/whole_chain.spice
 
-.param fit_from = 20m
-.param t_after  = 22m
-.csparam fit_from = {fit_from}
-.csparam t_after  = {t_after}
+.param tstop = 40m
+.csparam tstop = {tstop}
+
+vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
 
 * ------------------------------------------------------------------------------
-* Tester probe
+* DEVLA and the tester probe
 * ------------------------------------------------------------------------------
+xa      vdd vcm ra la ecgp ecgn ioutp ioutn qoutp qoutn
++       phcin phiin phqin ph1in ph2in rstin testin codein chain_rig
 cprobea ra      0       5p
 cprobeb la      0       5p
 
@@ -35,55 +37,53 @@ isb     psb     pnb     1u
 .control
 set num_threads=1
 option reltol=1e-4 chgtol=1e-12
-save v(half) v(ra) v(la) v(phi) v(ioutp) v(ioutn) v(xdut.shunt) v(pna) v(pnb) v(psa) v(psb) v(vcm)
-
-* SHUNT closes 32 PH1 cycles after the code is applied, near 42 ms
-let t_stop = 42m + t_after
-tran 20u $&t_stop
-meas tran t_close when v(xdut.shunt)=v(half) rise=1
+save v(half) v(ra) v(la) v(xa.phi) v(ioutp) v(ioutn) v(xa.xdut.shunt) v(pna) v(pnb) v(psa) v(psb) v(vcm)
+tran 20u $&tstop
 
 * ------------------------------------------------------------------------------
 * Predicted step from the resistors alone, 1.5 uA and 37 dB
 * ------------------------------------------------------------------------------
-meas tran r_a  avg v(pna) from=10m to=20m
-meas tran r_b  avg v(pnb) from=10m to=20m
-meas tran r_sa avg v(psa) from=10m to=20m
-meas tran r_sb avg v(psb) from=10m to=20m
+meas tran r_a   avg v(pna) from=10m to=20m
+meas tran r_b   avg v(pnb) from=10m to=20m
+meas tran r_sa  avg v(psa) from=10m to=20m
+meas tran r_sb  avg v(psb) from=10m to=20m
 meas tran v_ref avg v(vcm) from=10m to=20m
 let base_ohm     = ((r_a - v_ref) + (v_ref - r_b)) / 1u
 let shunt_ohm    = ((r_sa - r_a) + (r_b - r_sb)) / 1u
 let delta_ohm    = base_ohm - base_ohm * shunt_ohm / (base_ohm + shunt_ohm)
-let predicted_uv = 1.5u * delta_ohm * 10^(37 / 20) * 1e6
+let predicted    = 1.5u * delta_ohm * 10^(37 / 20)
+
+* ------------------------------------------------------------------------------
+* I output step
+* ------------------------------------------------------------------------------
+* SHUNT closes 16 PH1 cycles after the code is applied, near 26 ms, and the
+* 100 Hz baseband settles within 8 ms of it.
+meas tran t_close when v(xa.xdut.shunt)=v(half) rise=1
+let t_open_from   = t_close - 6m
+let t_closed_from = t_close + 8m
+let t_closed_to   = t_close + 14m
+let vi = v(ioutp) - v(ioutn)
+meas tran i_open   avg vi from=$&t_open_from   to=$&t_close
+meas tran i_closed avg vi from=$&t_closed_from to=$&t_closed_to
+let amplitude_uv        = (i_open - i_closed) * 1e6
+let predicted_uv        = predicted * 1e6
+let amplitude_error_pct = ((i_open - i_closed) / predicted - 1) * 100
 
 * ------------------------------------------------------------------------------
 * RA to LA step with the switches, diagnostic only
 * ------------------------------------------------------------------------------
 let vin    = v(ra) - v(la)
-let sign   = 2 * (v(phi) gt v(half)) - 1
+let sign   = 2 * (v(xa.phi) gt v(half)) - 1
 let vdemod = vin * sign
-let t_open_from = t_close - 10m
-let t_closed_from = t_close + 10m
 meas tran ra_open   avg vdemod from=$&t_open_from   to=$&t_close
-meas tran ra_closed avg vdemod from=$&t_closed_from to=$&t_stop
+meas tran ra_closed avg vdemod from=$&t_closed_from to=$&t_closed_to
 let switched_step_ohm = (ra_open - ra_closed) / ra_open * base_ohm
 
-* ------------------------------------------------------------------------------
-* Figures, and the I output for the step fit
-* ------------------------------------------------------------------------------
-* tools/step_fit.py fits the falling step at the I output after this run,
-* with no ECG terms (f_ecg_hz = 0) because test mode has no ECG.
-let t_step_ms   = t_close * 1e3
-let fit_from_ms = fit_from * 1e3
-let f_ecg_hz    = 0
+echo "amplitude_error_pct = $&amplitude_error_pct"
+echo "amplitude_uv = $&amplitude_uv"
 echo "predicted_uv = $&predicted_uv"
 echo "resistor_step_ohm = $&delta_ohm"
 echo "switched_step_ohm = $&switched_step_ohm"
-echo "t_step_ms = $&t_step_ms"
-echo "fit_from_ms = $&fit_from_ms"
-echo "f_ecg_hz = $&f_ecg_hz"
-
-linearize v(ioutp) v(ioutn)
-let i_out = v(ioutp) - v(ioutn)
-wrdata i_waves.txt i_out
+echo "shunt_close_ms = $&t_close"
 .endc
 .end

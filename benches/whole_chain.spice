@@ -1,8 +1,9 @@
 * ==============================================================================
-* whole_chain.spice  supplies, phases and DEVLA for whole-chain benches
+* whole_chain.spice  phases and a DEVLA rig for whole-chain benches
 * ==============================================================================
 * The including deck sets supply_start (1, or 0 for a ramp from zero),
-* test_mode (0 or 1) and t_reset, the release of RST_N.
+* test_mode (0 or 1) and t_reset, the release of RST_N, and places one or
+* more chain_rig instances.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
@@ -10,18 +11,7 @@
 .param tcar = {1/9.5k}
 
 * ------------------------------------------------------------------------------
-* Supplies and references
-* ------------------------------------------------------------------------------
-* The IP has its own supply source, so i(vdd) is the IP's current alone.
-vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
-vbench  vbench  0       pwl(0 {vdd*supply_start} 100u {vdd})
-ibias   vbench  ibias   {ibias}
-vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} 100u {vcm})
-rvcm    vcmsrc  vcm     100
-vhalf   half    0       {vdd/2}
-
-* ------------------------------------------------------------------------------
-* Phases and controls through kit inverters
+* Phase and control sources
 * ------------------------------------------------------------------------------
 vphc    phcin   0  pulse({vdd} 0 0 5n 5n {tcar/2-5n} {tcar})
 vphi    phiin   0  pulse({vdd} 0 0 5n 5n {tcar/2-5n} {tcar})
@@ -31,29 +21,70 @@ vph2    ph2in   0  pulse({vdd} 0 510u 5n 5n 480u 1m)
 vrst    rstin   0  pwl(0 {vdd*supply_start} 100u {vdd} {t_reset} {vdd} {t_reset+10n} 0)
 vtest   testin  0  {vdd*(1-test_mode)}
 vcode   codein  0  0
-xphc    phcin  0 0 vbench vbench phc   sky130_fd_sc_hd__inv_1
-xphi    phiin  0 0 vbench vbench phi   sky130_fd_sc_hd__inv_1
-xphq    phqin  0 0 vbench vbench phq   sky130_fd_sc_hd__inv_1
-xph1    ph1in  0 0 vbench vbench ph1   sky130_fd_sc_hd__inv_1
-xph2    ph2in  0 0 vbench vbench ph2   sky130_fd_sc_hd__inv_1
-xrst    rstin  0 0 vbench vbench rstn  sky130_fd_sc_hd__inv_1
-xtest   testin 0 0 vbench vbench test  sky130_fd_sc_hd__inv_1
-xcode3  codein 0 0 vbench vbench code3 sky130_fd_sc_hd__inv_1
-xcode2  codein 0 0 vbench vbench code2 sky130_fd_sc_hd__inv_1
-xcode1  codein 0 0 vbench vbench code1 sky130_fd_sc_hd__inv_1
-xcode0  codein 0 0 vbench vbench code0 sky130_fd_sc_hd__inv_1
+vhalf   half    0  {vdd/2}
 
 * ------------------------------------------------------------------------------
-* DEVLA and its output loads
+* One DEVLA with its own references, drivers and output loads
 * ------------------------------------------------------------------------------
-xdut    vdd 0 ibias vcm ra la phc phi phq ph1 ph2 code3 code2 code1 code0
-+       test rstn ecgp ecgn ioutp ioutn qoutp qoutn devla
-cecgp   ecgp    0  2p
-cecgn   ecgn    0  2p
-cioutp  ioutp   0  2p
-cioutn  ioutn   0  2p
-cqoutp  qoutp   0  2p
-cqoutn  qoutn   0  2p
+* VDD is the IP's supply alone, so its current is the IP's. Every rig has its
+* own bias, VCM and kit inverters, so two rigs share only the ideal sources.
+.subckt chain_rig VDD VCM RA LA ECGP ECGN IOUTP IOUTN QOUTP QOUTN
++ PHCIN PHIIN PHQIN PH1IN PH2IN RSTIN TESTIN CODEIN
+vbench  vbench  0       pwl(0 {vdd*supply_start} 100u {vdd})
+ibias   vbench  ibias   {ibias}
+vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} 100u {vcm})
+rvcm    vcmsrc  VCM     100
+
+xphc    PHCIN  0 0 vbench vbench phc   sky130_fd_sc_hd__inv_1
+xphi    PHIIN  0 0 vbench vbench phi   sky130_fd_sc_hd__inv_1
+xphq    PHQIN  0 0 vbench vbench phq   sky130_fd_sc_hd__inv_1
+xph1    PH1IN  0 0 vbench vbench ph1   sky130_fd_sc_hd__inv_1
+xph2    PH2IN  0 0 vbench vbench ph2   sky130_fd_sc_hd__inv_1
+xrst    RSTIN  0 0 vbench vbench rstn  sky130_fd_sc_hd__inv_1
+xtest   TESTIN 0 0 vbench vbench test  sky130_fd_sc_hd__inv_1
+xcode3  CODEIN 0 0 vbench vbench code3 sky130_fd_sc_hd__inv_1
+xcode2  CODEIN 0 0 vbench vbench code2 sky130_fd_sc_hd__inv_1
+xcode1  CODEIN 0 0 vbench vbench code1 sky130_fd_sc_hd__inv_1
+xcode0  CODEIN 0 0 vbench vbench code0 sky130_fd_sc_hd__inv_1
+
+xdut    VDD 0 ibias VCM RA LA phc phi phq ph1 ph2 code3 code2 code1 code0
++       test rstn ECGP ECGN IOUTP IOUTN QOUTP QOUTN devla
+cecgp   ECGP    0  2p
+cecgn   ECGN    0  2p
+cioutp  IOUTP   0  2p
+cioutn  IOUTN   0  2p
+cqoutp  QOUTP   0  2p
+cqoutn  QOUTN   0  2p
+.ends chain_rig
+
+* ------------------------------------------------------------------------------
+* A twin of the analog core, driven by another rig's sequencer
+* ------------------------------------------------------------------------------
+* A second d_cosim instance of the sequencer does not start in the same run,
+* so the twin takes its control nets from the first rig's drivers.
+.subckt chain_twin VDD VCM RA LA ECGP ECGN IOUTP IOUTN QOUTP QOUTN
++ PHCIN PHIIN PHQIN PH1IN PH2IN SETTLE PRECHARGE TEST_EN SHUNT B3 B2 B1 B0
+vbench  vbench  0       pwl(0 {vdd*supply_start} 100u {vdd})
+ibias   vbench  ibias   {ibias}
+vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} 100u {vcm})
+rvcm    vcmsrc  VCM     100
+
+xphc    PHCIN  0 0 vbench vbench phc   sky130_fd_sc_hd__inv_1
+xphi    PHIIN  0 0 vbench vbench phi   sky130_fd_sc_hd__inv_1
+xphq    PHQIN  0 0 vbench vbench phq   sky130_fd_sc_hd__inv_1
+xph1    PH1IN  0 0 vbench vbench ph1   sky130_fd_sc_hd__inv_1
+xph2    PH2IN  0 0 vbench vbench ph2   sky130_fd_sc_hd__inv_1
+
+xcore   VDD 0 ibias VCM RA LA phc phi phq ph1 ph2
++       SETTLE PRECHARGE TEST_EN SHUNT B3 B2 B1 B0
++       ECGP ECGN IOUTP IOUTN QOUTP QOUTN devla_core
+cecgp   ECGP    0  2p
+cecgn   ECGN    0  2p
+cioutp  IOUTP   0  2p
+cioutn  IOUTN   0  2p
+cqoutp  QOUTP   0  2p
+cqoutn  QOUTN   0  2p
+.ends chain_twin
 
 * The SC cells' middle nodes float between phases, so every node gets
 * 1e18 ohm to ground for the operating point.

@@ -28,11 +28,19 @@ named, unless a note says otherwise.
    then sits at 0.78 V (tt), 0.52 V (slow) and 1.06 V (fast).
 
 1.4 Composite string error in the carrier
-   The references and the output strings are built from different numbers of
-   series units, so their composite currents differ by about 3% per unit.
-   The carrier bench at tt over 30 samples reads a mean imbalance of -17.3 nA
-   with a sigma of 4.2 nA, so the row holds (-29.8 to -4.7 nA) but the
-   systematic part is not removed yet.
+   The references and the output strings were built from different numbers
+   of series units, so their composite currents differed by about 3% per
+   unit. The carrier bench at tt over 30 samples read a mean imbalance of
+   -17.3 nA with a sigma of 4.2 nA. Every mirror unit is now one 2 by 20 um
+   device (40 um2) at 100 nA, and the references are counts of that unit: 8
+   in the NMOS reference, 7 in the transfer with a 1-unit tail, and 8 in the
+   PMOS reference. The carrier bench at tt over 30 samples now reads a mean
+   of 2.7 nA with a sigma of 10.1 nA (-27.4 to 32.9 nA as mean minus and
+   plus 3 sigma, schematic). The unit runs at gm/ID 15 instead of 8, because
+   L cannot exceed 20 um in one device, so its current mismatch per unit
+   area is about twice that of the strings. The carrier source went from
+   262 to 124 MOSFETs. The carrier bench reads 3.5 uA of supply at full
+   code, the bias block included.
 
 1.5 Mid-rail switches at the slow corner
    With mid-rail terminals at 1.6 V and 0 C, the PMOS of a transmission gate
@@ -48,6 +56,13 @@ named, unless a note says otherwise.
    ngspice drops `let` vectors when a new analysis opens a new plot, so a
    figure read after a second op was stale. Values that must survive are
    kept with `set`.
+
+1.8 Reference copies in another model bin
+   The first single-device cut fed the NMOS reference from four W 16 um
+   copies of the W 4 um receiver units. The wider devices fall in another
+   model bin and gave 149 nA each instead of 200 nA, so every unit carried
+   75 nA (carrier bench, tt). The copy is sixteen devices equal to the
+   receiver units.
 
 2. Sequencer in the simulator
 -----------------------------
@@ -103,6 +118,29 @@ named, unless a note says otherwise.
    reltol 1e-6 and gear integration, and the charge reads the same over a
    later window. The injection bench uses the same settings.
 
+3.4 SC resistor charge at 70 C
+   Both stages' input nodes shifted 16 to 18 mV at fast and 70 C, and the
+   shift was set by the SC cell itself. Measured as on the sc_resistor
+   bench, the cell drew 0.060 fC per cycle in common at fast and 70 C
+   (0.027 fC of it remains at 27 C), against 3.51 fF per volt per cycle.
+   With 0.5 um PMOS switches the common charge is 0.015 fC at fast and
+   70 C and 0.030 fC at slow and 70 C, and 0.64 um overshoots to -0.063
+   and -0.044 fC. The injection bench reads 6.25 mV at slow and 70 C on the
+   schematic.
+
+3.5 SC middle nodes in the drawn stage
+   In the first drawn stage the SC devices were routed through the main
+   channel, and the middle nodes carried 18 to 31 fF of extracted
+   capacitance against 9.5 fF units. The injection bench read 593.8 mV at
+   fast and 70 C on the extracted stage. Each SC resistor is now a compact
+   block whose middle nodes never leave it, which brings them to 11 to
+   26 fF and the shift to 276.8 mV, and the highpass bench reads 1.07 Hz
+   for stage 1 at tt against 0.60 Hz on the schematic. Magic extracts 3 to
+   4 fF between the plates of every 2 um unit besides the device, so the
+   cell moves much more charge per cycle than on the schematic. Both rows
+   stay open on the extracted stage. The fix needs larger SC units with Cf
+   and Cin grown to keep the corner, or Req sized on the extracted netlist.
+
 4. Preamplifier stages
 ----------------------
 
@@ -156,6 +194,74 @@ named, unless a note says otherwise.
    res_high_po between its sources (gm R/2 near 1), which widens its
    linear range. The resistor's spread is what moves stage 2's bandwidth by
    about 10% over the corners, and stage 1 moves by +11% and -15%.
+
+4.9 Stage-1 noise
+   The noise bench at tt read 58.2 nV/rtHz at 9.5 kHz against the 24 to 30
+   of DEVLA architecture, section 5. Its contributor table at 9.5 kHz gave
+   the following shares of output noise power and input-referred
+   densities (schematic, tt).
+
+   =======================  ========  =========  ========  =========
+   Group                    Before    nV/rtHz    After     nV/rtHz
+   =======================  ========  =========  ========  =========
+   stage-2 sinks            52.9 %    42.3       74.4 %    42.3
+   stage-1 sinks            21.2 %    26.8       7.3 %     13.3
+   stage-1 input pair       15.9 %    23.2       12.4 %    17.3
+   stage-1 NMOS cascodes    4.5 %     12.3       < 1.1 %   < 5.2
+   stage-1 top sources      3.1 %     10.2       1.8 %     6.5
+   =======================  ========  =========  ========  =========
+
+   Stage 1's sinks sat at 0.27 V against a Vdsat of 0.27 V, and the fold
+   node's 200 kohm let the 8 by 1 um cascodes' flicker noise through.
+   Stage 1 now runs 5 uA a side with four 200 by 0.5 um pair devices a
+   side, each sink unit is two 1.2 by 16 um devices in series held at about
+   0.42 V, the cascodes are 16 by 4 um, and a 60 by 60 um MIM load keeps
+   the bandwidth near 85 kHz. The noise bench reads 49.03, 50.35 and
+   48.47 nV/rtHz at tt, slow and fast on the schematic. Stage 2's sinks
+   now set the floor.
+
+4.10 Cascode bias diode in a failing bin
+   The injection bench at slow and 70 C found no operating point (singular
+   at the stage-1 cascode bias diode). An nfet_01v8 of W 0.42 and L 20 um
+   falls in a bin whose pclm is negative at ss ("Pclm = -0.00432 is not
+   positive"), so the device carries no current at ss, and the earlier slow
+   noise figure was solved with the diode dead. tools/bins.py places every
+   device of every cell in its model bin and, with --simulate, runs each
+   size alone at tt, ss and ff and 0, 27 and 70 C. It found nfet_01v8 and
+   pfet_01v8 at 0.42 by 20 um failing at ss, and pfet_01v8 at 0.55 by 8 to
+   16 um failing at ff, which no cell uses. The diode is now a string of
+   four 0.6 by 16 um devices. The per-size runs have not been repeated on
+   the final sizes.
+
+4.11 Stage-1 common-mode margin
+   With the series sinks the loops bench read 40.6 degrees of common-mode
+   margin at tt. The CMFB tail is 200 nA and the fixed diode current
+   600 nA, and the margin reads 54.6, 57.4 and 51.5 degrees at tt, slow and
+   fast (loops bench, schematic).
+
+4.12 Stage-2 gain with the demodulators switching
+   With the carrier off the demodulators still chop the ECG into the
+   baseband prefilters. The 10 Mohm input there carries the full chopped
+   ECG while the 10 pF holds only its average, so each stage-2 output sees
+   about 5 Mohm at 20 Hz. A single stage held to 28 kHz has a loop gain
+   near 5 into that load, and its 20 Hz gain was 18.42 dB (stage2_loaded
+   bench, tt, schematic). A larger prefilter resistor does not help,
+   because the poly's own capacitance holds its impedance at the carrier
+   harmonics near 20 Mohm. Stage 2 now has a common-source output stage of
+   1.2 uA a side. Its 6.7 pF compensation capacitors return to the cascode
+   sources, which avoids a right-half-plane zero, and the common-mode sense
+   pair is swapped because the new stage inverts. The stage2_loaded bench
+   reads 19.96, 19.95 and 19.96 dB at tt, slow and fast, and stage 2 draws
+   8.3 uA at tt (schematic). The ecg bench, now with PHI and PHQ
+   switching, read 38.23 dB at tt with the old stage 2.
+
+4.13 Stage-2 bandwidth spread
+   The stage-2 bandwidth in the loops bench moved from 28.3, 25.4 and
+   31.3 kHz (tt, slow, fast) to 28.1, 24.2 and 32.9 kHz with the output
+   stage. The earlier spread was narrowed by a 1.3 dB gain drop between 1
+   and 10 kHz that the held I demodulator's prefilter caused. The pair's gm
+   is 26.4, 26.4 and 25.9 uS over the corners (operating point), so the
+   spread is the MIM capacitors' share plus the degeneration resistor's.
 
 5. Low-passes
 -------------

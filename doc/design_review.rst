@@ -176,3 +176,64 @@ against the cases that the plan's choice was meant to cover.
      - A pair at gm/ID 8 to 10 leaves its tail under 0.1 V at 1.6 V. The
        degeneration gives the same linear range.
      - loops bench (bandwidth per corner); chain and testmode
+
+4. Review of the first cut
+--------------------------
+
+A reading of the first cut, with diagnostic copies of the chain and testmode
+benches run at tt, raised the cases below. The table gives the fix taken and
+the bench or run that now covers each one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 11
+     - Stage 2 loses 1.4 dB of ECG gain whenever the demodulators switch,
+       because the chopped ECG sees each baseband prefilter's 10 Mohm input.
+       The ecg bench held PHI and PHQ still and hid the loss.
+     - blocks function_ecg_with_carrier
+     - Stage 2 has a common-source output stage. The ecg bench switches PHI
+       and PHQ as in operation.
+     - ecg bench; stage2_loaded bench and its own row; chain
+   * - 12
+     - The chain's 1 ohm step read 39.04 dB because the I output drifted by
+       39 uV between the two windows while the step itself was 97 to
+       98.5 uV (36.1 dB).
+     - blocks resp_gain
+     - The chain runs two identical rigs and only one sees the step, so the
+       difference of their I outputs is the step's response alone. A single
+       run with a fit of offset, decay, step and the ECG's sine and cosine
+       was tried first and spread from 42 to 256 uV against 96 uV, because
+       the ECG feedthrough at the I output is not sinusoidal.
+     - chain bench; the pair of runs with and without the step at tt
+       recorded in the design notes
+   * - 13
+     - The whole-chain runs cost about 45 CPU-minutes a corner, their charge
+       tolerance was loosened to 1 pC, and the slow runs stopped.
+     - blocks landing on 2 cores
+     - Single-device carrier mirrors, a 100 Hz baseband corner, a 16-cycle
+       SHUNT period and shorter runs. The CPU time is recorded in the README
+       from the CI run, and the run is still over the budget.
+     - CI run; the check against reltol 1e-6 is not run yet
+   * - 14
+     - Benches typed figures from elsewhere (test-network resistor sizes,
+       the SC charge per volt of a 3.5 um unit).
+     - risks testmode_amplitude, input_dc_shift
+     - The testmode bench instances the test network's own resistor cell.
+       The noise and injection benches measure the SC charge per volt on a
+       spare pair of cells in the same run.
+     - testmode, noise and injection benches
+   * - 15
+     - The injection bench found no operating point at slow (singular at a
+       0.42 by 20 um nfet_01v8 diode).
+     - blocks input_dc_shift at slow
+     - That size falls in a bin whose pclm is negative at ss. The diode is a
+       string of four 0.6 by 16 um devices, and tools/bins.py checks every
+       device's bin.
+     - injection bench at slow; tools/bins.py

@@ -7,7 +7,7 @@
 module sequencer #(
     parameter int SETTLE_CYCLES    = 8,
     parameter int PRECHARGE_CYCLES = 8,
-    parameter int SHUNT_CYCLES     = 32
+    parameter int SHUNT_CYCLES     = 16
 ) (
     input  logic       ph1,
     input  logic       rst_n,

@@ -8,26 +8,11 @@
 + CODE3 CODE2 CODE1 CODE0 TEST RST_N ECGP ECGN IOUTP IOUTN QOUTP QOUTN
 
 * ------------------------------------------------------------------------------
-* Bias, carrier and test load
+* Analog core
 * ------------------------------------------------------------------------------
-xbias      IBIAS IREF_CAR IREF_S1 IREF_S2 IREF_ECG IREF_BBI IREF_BBQ VDD VSS bias
-xcarrier   RA LA PHC B3 B2 B1 B0 IREF_CAR VDD VSS carrier_source
-xtestnet   RA LA VCM TEST_EN SHUNT VDD VSS test_network
-
-* ------------------------------------------------------------------------------
-* Preamplifier
-* ------------------------------------------------------------------------------
-xstage1    RA LA S1P S1N VCM PH1 PH2 SETTLE IREF_S1 VDD VSS preamp_stage1
-xstage2    S1P S1N S2P S2N VCM PH1 PH2 SETTLE IREF_S2 VDD VSS preamp_stage2
-
-* ------------------------------------------------------------------------------
-* ECG and respiration paths
-* ------------------------------------------------------------------------------
-xecglpf    S2P S2N ECGP ECGN SETTLE IREF_ECG VDD VSS ecg_lpf
-xdemodi    S2P S2N DIP DIN PHI VDD VSS demodulator
-xdemodq    S2P S2N DQP DQN PHQ VDD VSS demodulator
-xbasei     DIP DIN IOUTP IOUTN PRECHARGE IREF_BBI VDD VSS baseband_lpf
-xbaseq     DQP DQN QOUTP QOUTN PRECHARGE IREF_BBQ VDD VSS baseband_lpf
+xcore      VDD VSS IBIAS VCM RA LA PHC PHI PHQ PH1 PH2
++          SETTLE PRECHARGE TEST_EN SHUNT B3 B2 B1 B0
++          ECGP ECGN IOUTP IOUTN QOUTP QOUTN devla_core
 
 * ------------------------------------------------------------------------------
 * Sequencer
@@ -65,6 +50,42 @@ xdrvb02    nb0        VSS VSS VDD VDD B0         sky130_fd_sc_hd__inv_1
 * ------------------------------------------------------------------------------
 * Estimated wire loads
 * ------------------------------------------------------------------------------
+xwseq      SETTLE PRECHARGE TEST_EN SHUNT B3 B2 B1 B0 VSS sequencer_wires
+
+.ends devla
+
+* ------------------------------------------------------------------------------
+* Analog blocks and their wire loads
+* ------------------------------------------------------------------------------
+.subckt devla_core VDD VSS IBIAS VCM RA LA PHC PHI PHQ PH1 PH2
++ SETTLE PRECHARGE TEST_EN SHUNT B3 B2 B1 B0
++ ECGP ECGN IOUTP IOUTN QOUTP QOUTN
+
+* ------------------------------------------------------------------------------
+* Bias, carrier and test load
+* ------------------------------------------------------------------------------
+xbias      IBIAS IREF_CAR IREF_S1 IREF_S2 IREF_ECG IREF_BBI IREF_BBQ VDD VSS bias
+xcarrier   RA LA PHC B3 B2 B1 B0 IREF_CAR VDD VSS carrier_source
+xtestnet   RA LA VCM TEST_EN SHUNT VDD VSS test_network
+
+* ------------------------------------------------------------------------------
+* Preamplifier
+* ------------------------------------------------------------------------------
+xstage1    RA LA S1P S1N VCM PH1 PH2 SETTLE IREF_S1 VDD VSS preamp_stage1
+xstage2    S1P S1N S2P S2N VCM PH1 PH2 SETTLE IREF_S2 VDD VSS preamp_stage2
+
+* ------------------------------------------------------------------------------
+* ECG and respiration paths
+* ------------------------------------------------------------------------------
+xecglpf    S2P S2N ECGP ECGN SETTLE IREF_ECG VDD VSS ecg_lpf
+xdemodi    S2P S2N DIP DIN PHI VDD VSS demodulator
+xdemodq    S2P S2N DQP DQN PHQ VDD VSS demodulator
+xbasei     DIP DIN IOUTP IOUTN PRECHARGE IREF_BBI VDD VSS baseband_lpf
+xbaseq     DQP DQN QOUTP QOUTN PRECHARGE IREF_BBQ VDD VSS baseband_lpf
+
+* ------------------------------------------------------------------------------
+* Estimated wire loads
+* ------------------------------------------------------------------------------
 * One instance per leaf, on the nets it drives or senses. A leaf once drawn
 * and extracted loses its line here.
 xwbias     IREF_CAR IREF_S1 IREF_S2 IREF_ECG IREF_BBI IREF_BBQ VSS bias_wires
@@ -76,9 +97,8 @@ xwdemodi   DIP DIN VSS demodulator_wires
 xwdemodq   DQP DQN VSS demodulator_wires
 xwbasei    IOUTP IOUTN VSS baseband_lpf_wires
 xwbaseq    QOUTP QOUTN VSS baseband_lpf_wires
-xwseq      SETTLE PRECHARGE TEST_EN SHUNT B3 B2 B1 B0 VSS sequencer_wires
 
-.ends devla
+.ends devla_core
 
 * ------------------------------------------------------------------------------
 * Wire-load estimates

@@ -4,7 +4,7 @@
 # ==============================================================================
 """Write the README's results table from signoff's spec/values.csv.
 
-Usage: python3 tools/results_table.py [VALUES.csv] [--limits signoff/devla.limits.toml]
+Usage: python3 tools/results_table.py [VALUES.csv] [--limits FILE ...]
        [--logs build/signoff/devla/spec] [--readme README.md]
 
 A row that values.csv leaves out (one corner's run gave no value) is read
@@ -70,18 +70,20 @@ def read_logs(spec_dir, rows, values):
         bench, figure = row["figure"].split(".", 1)
         pattern = re.compile(rf"^{re.escape(figure)} = (\S+)\s*$")
         for corner in row["corners"]:
-            log = os.path.join(spec_dir, bench, corner + row["suffix"], "run.log")
-            if not os.path.isfile(log):
+            folder = os.path.join(spec_dir, bench, corner + row["suffix"])
+            logs = [os.path.join(folder, name) for name in ("run.log", "post.log")]
+            if not any(os.path.isfile(log) for log in logs):
                 continue
             found = None
-            with open(log, errors="replace") as handle:
-                for line in handle:
-                    match = pattern.match(line)
-                    if match:
-                        try:
-                            found = float(match.group(1))
-                        except ValueError:
-                            found = None
+            for log in filter(os.path.isfile, logs):
+                with open(log, errors="replace") as handle:
+                    for line in handle:
+                        match = pattern.match(line)
+                        if match:
+                            try:
+                                found = float(match.group(1))
+                            except ValueError:
+                                found = None
             qualifier = row["suffix"].lstrip("_").replace("_", "=", 1) if row["suffix"] else ""
             entry = (found, qualifier, "schematic")
             values.setdefault(name, {}).setdefault(corner, []).append(entry)
@@ -138,11 +140,15 @@ def splice(readme_path, table):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("values", nargs="?", default="build/signoff/devla/spec/values.csv")
-    parser.add_argument("--limits", default="signoff/devla.limits.toml")
+    parser.add_argument("--limits", action="append",
+                        help="limits or configuration file with [[spec]] rows; may repeat "
+                             "(default signoff/devla.limits.toml)")
     parser.add_argument("--readme")
     parser.add_argument("--logs", help="signoff's spec folder, for rows that values.csv leaves out")
     args = parser.parse_args(argv)
-    rows = read_rows(args.limits)
+    rows = {}
+    for path in args.limits or ["signoff/devla.limits.toml"]:
+        rows.update(read_rows(path))
     values = read_values(args.values)
     if args.logs:
         values = read_logs(args.logs, rows, values)
