@@ -1,0 +1,671 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# preamp_stage1.py  first preamplifier stage layout, SKY130
+# ==============================================================================
+import argparse
+import math
+import os
+import shutil
+import subprocess
+import sys
+
+import gdstk
+
+# ------------------------------------------------------------------------------
+# Device sizes
+# ------------------------------------------------------------------------------
+# Width is that of one drawn unit (all its fingers). Units are per side for the
+# matched groups (pair, sink, tail) and in all for the rest. The totals must equal
+# the schematic's, which LVS checks.
+#                   model             width   length  fingers units
+SIZE = {
+    "ref":         ("pfet_01v8_lvt",  7.5,    2,      1,      1),
+    "refcas":      ("nfet_01v8",      0.42,   8,      1,      1),
+    "cascode_p_d": ("pfet_01v8_lvt",  0.42,   8,      1,      1),
+    "cascode_n_d": ("nfet_01v8",      0.42,   20,     1,      1),
+    "switch_n":    ("nfet_01v8",      0.42,   0.15,   1,      1),
+    "switch_p":    ("pfet_01v8",      0.42,   0.15,   1,      1),
+    "tail":        ("pfet_01v8_lvt",  37.5,   2,      5,      3),
+    "pair":        ("pfet_01v8_lvt",  70,     0.5,    10,     4),
+    "sink":        ("nfet_01v8",      1.2,    16,     1,      5),
+    "cascode_n":   ("nfet_01v8",      8,      1,      2,      1),
+    "cascode_p":   ("pfet_01v8_lvt",  7.5,    2,      1,      1),
+    "source_p":    ("pfet_01v8_lvt",  18.75,  2,      2,      1),
+    "pseudo":      ("pfet_01v8",      0.42,   4,      1,      1),
+    "cm_tail":     ("pfet_01v8_lvt",  15,     2,      2,      1),
+    "cm_pair":     ("pfet_01v8_lvt",  3,      2,      1,      1),
+    "cm_extra":    ("pfet_01v8_lvt",  18.75,  2,      2,      1),
+    "cm_diode":    ("nfet_01v8",      1.2,    16,     1,      1),
+    "cm_cascode":  ("nfet_01v8",      9.6,    1,      2,      1),
+}
+
+# MIM side in um and unit counts (input and feedback units per side)
+CAP = {
+    "unit":        22.2,
+    "input_units": 10,
+    "fb_units":    1,
+    "load":        29.8,
+    "sense":       9.8,
+    "sc":          2.0,
+}
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
+MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
+MET3, VIA3, MET4, VIA4, MET5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
+NSDM, PSDM = (93, 44), (94, 20)
+LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+
+GRID        = 0.005
+PIN_S       = 0.6     # source bar below a device
+PIN_D       = 1.4     # drain bar
+PIN_G       = 2.2     # gate and body pins
+PIN_STEP    = 0.9     # gate strap and drain pin beside the outer strips
+DEVICE_GAP  = 0.8
+WELL_GAP    = 2.6
+MIM_GAP     = 1.2     # MIM to unrelated metal 3 needs 1.34 um
+TRACK_PITCH = 0.9
+TRACK_WIDTH = 0.44
+CHANNEL_GAP = 0.9
+UNIT_PITCH  = (26.5, 24.6)
+STRIP_PITCH = 3.6
+BUS_PITCH   = 2.6
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+# ------------------------------------------------------------------------------
+# Device cells from the kit's generators
+# ------------------------------------------------------------------------------
+def template_keys():
+    keys = set()
+    for model, width, length, fingers, _ in SIZE.values():
+        keys.add(("mos", model, snap(width / fingers), length, fingers))
+    for name in ("unit", "load", "sense", "sc"):
+        keys.add(("mim", CAP[name]))
+    return sorted(keys, key=str)
+
+
+def generate(keys, folder):
+    shutil.rmtree(folder, ignore_errors=True)
+    os.makedirs(folder)
+    lines = []
+    for index, key in enumerate(keys):
+        lines += [f"load tpl{index}", "box 0 0 0 0"]
+        if key[0] == "mos":
+            _, model, width, length, fingers = key
+            lines.append(f"magic::gencell sky130::sky130_fd_pr__{model} d{index} "
+                         f"w {width} l {length} nf {fingers} m 1 guard 0 topc 1 botc 0")
+        else:
+            lines.append(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 d{index} "
+                         f"w {key[1]} l {key[1]} nx 1 ny 1")
+        lines += [f"save tpl{index}", f"gds write tpl{index}.gds"]
+    lines.append("quit -noprompt")
+    with open(os.path.join(folder, "generate.tcl"), "w") as handle:
+        handle.write("\n".join(lines) + "\n")
+    rcfile = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/magic/sky130A.magicrc")
+    with open(os.path.join(folder, "magic.log"), "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", rcfile, "generate.tcl"],
+                       cwd=folder, stdout=log, stderr=subprocess.STDOUT, check=True)
+    templates = {}
+    for index, key in enumerate(keys):
+        source = gdstk.read_gds(os.path.join(folder, f"tpl{index}.gds"))
+        device = [c for c in source.cells if c.name.startswith("sky130_fd_pr")][0]
+        templates[key] = Template(key, device)
+    return templates
+
+
+class Template:
+    def __init__(self, key, cell):
+        self.key, self.cell = key, cell
+        (self.x0, self.y0), (self.x1, self.y1) = cell.bounding_box()
+        shapes = {}
+        for polygon in cell.polygons:
+            (a, b), (c, d) = polygon.bounding_box()
+            shapes.setdefault((polygon.layer, polygon.datatype), []).append((a, b, c, d))
+        if key[0] == "mos":
+            diff = shapes[DIFF][0]
+            metal = shapes[MET1]
+            self.strips = sorted((m for m in metal if m[3] <= diff[3] + 0.05), key=lambda m: m[0])
+            self.gates = sorted((m for m in metal if m[1] > diff[3]), key=lambda m: m[0])
+        else:
+            plates = sorted(shapes[MET4], key=lambda m: (m[2] - m[0]) * (m[3] - m[1]))
+            self.strip, self.plate = plates[0], plates[-1]
+
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+class Frame:
+    """Placement of a device: offset and optional mirror about its vertical axis."""
+
+    def __init__(self, x, y, flip):
+        self.x, self.y, self.flip = x, y, flip
+
+    def point(self, x, y):
+        return (self.x - x if self.flip else self.x + x, self.y + y)
+
+
+def box(cell, layer, x0, y0, x1, y1, frame=None):
+    if frame:
+        x0, y0 = frame.point(x0, y0)
+        x1, y1 = frame.point(x1, y1)
+    cell.add(gdstk.rectangle((snap(min(x0, x1)), snap(min(y0, y1))),
+                             (snap(max(x0, x1)), snap(max(y0, y1))),
+                             layer=layer[0], datatype=layer[1]))
+
+
+def square(cell, layer, x, y, side, frame=None):
+    box(cell, layer, x - side / 2, y - side / 2, x + side / 2, y + side / 2, frame)
+
+
+def via1(cell, x, y, frame=None):
+    square(cell, VIA1, x, y, 0.15, frame)
+    square(cell, MET1, x, y, 0.34, frame)
+    square(cell, MET2, x, y, 0.44, frame)
+
+
+def stack(cell, x, y):
+    """met2 to met4 through via2 and via3"""
+    square(cell, MET2, x, y, 0.44)
+    square(cell, VIA2, x, y, 0.2)
+    square(cell, MET3, x, y, 0.5)
+    square(cell, VIA3, x, y, 0.2)
+    square(cell, MET4, x, y, 0.5)
+
+
+def reference(cell, device, frame):
+    if frame.flip:
+        cell.add(gdstk.Reference(device, (frame.x, frame.y), rotation=math.pi, x_reflection=True))
+    else:
+        cell.add(gdstk.Reference(device, (frame.x, frame.y)))
+
+
+def tap_strip(cell, x0, x1, y0, kind):
+    """Well or substrate tap, 0.6 um high, with metal 1 on top."""
+    box(cell, TAP, x0, y0, x1, y0 + 0.6)
+    box(cell, NSDM if kind == "n" else PSDM, x0 - 0.125, y0 - 0.125, x1 + 0.125, y0 + 0.725)
+    box(cell, LI, x0, y0 + 0.05, x1, y0 + 0.55)
+    box(cell, MET1, x0, y0, x1, y0 + 0.6)
+    count = int((x1 - x0 - 0.3) / 0.5) + 1
+    start = (x0 + x1) / 2 - (count - 1) * 0.25
+    for index in range(count):
+        square(cell, LICON, start + index * 0.5, y0 + 0.3, 0.17)
+        square(cell, MCON, start + index * 0.5, y0 + 0.3, 0.17)
+
+
+# ------------------------------------------------------------------------------
+# Row elements
+# ------------------------------------------------------------------------------
+class Mos:
+    def __init__(self, size, drain, gate, source, body, flip=False):
+        model, width, length, fingers, _ = SIZE[size]
+        self.key = ("mos", model, snap(width / fingers), length, fingers)
+        self.nets = {"D": drain, "G": gate, "S": source}
+        self.body, self.flip, self.pmos = body, flip, model.startswith("p")
+
+    def measure(self, tpl):
+        self.tpl = tpl
+        self.gx = tpl.strips[0][0] + 0.115 - PIN_STEP
+        self.dx = tpl.strips[-1][0] + 0.115 + PIN_STEP
+        left, right = min(tpl.x0, self.gx - 0.4), max(tpl.x1, self.dx + 0.4)
+        return left, right
+
+    def draw(self, cell, x, pins):
+        tpl = self.tpl
+        frame = Frame(x, -tpl.y0, self.flip)
+        reference(cell, tpl.cell, frame)
+        base = tpl.y0
+        ys, yd, yg = base - PIN_S, base - PIN_D, base - PIN_G
+
+        # gate bar and strap
+        top = tpl.gates[0]
+        box(cell, MET1, self.gx - 0.15, top[1], tpl.gates[-1][2], top[3], frame)
+        box(cell, MET1, self.gx - 0.15, yg - 0.17, self.gx + 0.15, top[3], frame)
+        via1(cell, self.gx, yg, frame)
+
+        # sources on metal 2, drains on metal 1
+        sources = tpl.strips[0::2]
+        drains = tpl.strips[1::2]
+        for strip in sources:
+            centre = (strip[0] + strip[2]) / 2
+            box(cell, MET1, strip[0], ys, strip[2], strip[1], frame)
+            via1(cell, centre, ys, frame)
+        first, last = sources[0], sources[-1]
+        box(cell, MET2, (first[0] + first[2]) / 2 - 0.22, ys - 0.22,
+            (last[0] + last[2]) / 2 + 0.22, ys + 0.22, frame)
+        for strip in drains:
+            box(cell, MET1, strip[0], yd - 0.17, strip[2], strip[1], frame)
+        box(cell, MET1, drains[0][0], yd - 0.17, self.dx + 0.17, yd + 0.17, frame)
+        via1(cell, self.dx, yd, frame)
+
+        sx = (first[0] + first[2]) / 2
+        for name, px, py in (("G", self.gx, yg), ("S", sx, ys), ("D", self.dx, yd)):
+            gx, gy = frame.point(px, py)
+            pins.append((gx, gy, self.nets[name], MET2))
+
+
+class Mim:
+    def __init__(self, size, top, bottom, flip=False):
+        self.key = ("mim", CAP[size])
+        self.nets = (top, bottom)
+        self.flip, self.body, self.pmos = flip, None, False
+
+    def measure(self, tpl):
+        self.tpl = tpl
+        return tpl.x0 - MIM_GAP, tpl.x1 + MIM_GAP
+
+    def draw(self, cell, x, pins):
+        tpl = self.tpl
+        frame = Frame(x, MIM_GAP - tpl.y0, self.flip)
+        reference(cell, tpl.cell, frame)
+        plate, strip = tpl.plate, tpl.strip
+        low = tpl.y0 - MIM_GAP
+        tx = plate[0] + 0.45
+        bx = (strip[0] + strip[2]) / 2
+        box(cell, MET4, tx - 0.25, low - PIN_D - 0.25, tx + 0.25, plate[1] + 0.5, frame)
+        box(cell, MET4, strip[0], low - PIN_G - 0.25, strip[2], strip[1] + 0.5, frame)
+        for net, px, py in ((self.nets[0], tx, low - PIN_D), (self.nets[1], bx, low - PIN_G)):
+            gx, gy = frame.point(px, py)
+            pins.append((gx, gy, net, MET4))
+
+
+class Tie:
+    """Body strap from a tap strip down to the pin line."""
+
+    def __init__(self, net):
+        self.net, self.key, self.flip, self.body, self.pmos = net, None, False, None, False
+
+    def measure(self, tpl):
+        return -0.4, 0.4
+
+
+# ------------------------------------------------------------------------------
+# Rows
+# ------------------------------------------------------------------------------
+class Group:
+    """Devices side by side, optionally in one well or over one substrate tap."""
+
+    def __init__(self, elements, well=None):
+        self.elements, self.well = elements, well
+
+    def measure(self, templates):
+        self.spans, x = [], 0.0
+        for element in self.elements:
+            left, right = element.measure(templates.get(element.key))
+            if element.flip:
+                left, right = -right, -left
+            self.spans.append((x - left, element))
+            x += right - left + DEVICE_GAP
+        self.width = x - DEVICE_GAP
+        return self.width
+
+    def draw(self, cell, x0, flip, pins, extent):
+        """Draw from x0 outwards (to the left when flip)."""
+        placed = []
+        for offset, element in self.spans:
+            x = x0 - offset if flip else x0 + offset
+            element.flip ^= flip
+            if isinstance(element, Tie):
+                placed.append((x, element))
+            else:
+                element.draw(cell, x, pins)
+            element.flip ^= flip
+        left, right = sorted((x0, x0 - self.width if flip else x0 + self.width))
+        extent.append((left, right, self))
+        for x, tie in placed:
+            pins.append((x, -PIN_G, tie.net, MET2))
+            tie.x = x
+        self.placed = placed
+        self.left, self.right = left, right
+
+
+def build_row(name, center, sides, templates, pins):
+    """A row: a centre group and pairs of groups placed outwards, mirrored."""
+    cell = gdstk.Cell(name)
+    extent = []
+    center.measure(templates)
+    center.draw(cell, -center.width / 2, False, pins, extent)
+    inner = center.width / 2 + WELL_GAP
+    for right, left in sides:
+        width = max(right.measure(templates), left.measure(templates))
+        right.draw(cell, inner, False, pins, extent)
+        left.draw(cell, -inner, True, pins, extent)
+        inner += width + WELL_GAP
+    return cell, extent, inner - WELL_GAP
+
+
+def finish_top_row(cell, extent, templates):
+    """Wells and their taps for the PMOS row."""
+    for left, right, group in extent:
+        if group.well is None:
+            continue
+        height = max(templates[e.key].y1 - templates[e.key].y0
+                     for e in group.elements if e.key)
+        tap_y = height + 0.8
+        box(cell, NWELL, left - 0.6, 0.0, right + 0.6, tap_y + 0.9)
+        tap_strip(cell, left - 0.2, right + 0.2, tap_y, "n")
+        for x, _ in group.placed:
+            box(cell, MET1, x - 0.15, -PIN_G - 0.17, x + 0.15, tap_y + 0.3)
+            via1(cell, x, -PIN_G)
+
+
+def finish_bottom_row(cell, extent, templates, span):
+    """One substrate tap along the whole NMOS row."""
+    height = max(templates[e.key].y1 - templates[e.key].y0
+                 for _, _, g in extent for e in g.elements if e.key)
+    tap_y = height + 0.8
+    tap_strip(cell, -span, span, tap_y, "p")
+    for _, _, group in extent:
+        for x, _ in group.placed:
+            box(cell, MET1, x - 0.15, -PIN_G - 0.17, x + 0.15, tap_y + 0.3)
+            via1(cell, x, -PIN_G)
+
+
+# ------------------------------------------------------------------------------
+# Netlist of the stage, arranged as rows
+# ------------------------------------------------------------------------------
+def sc_switches(side, polarity):
+    """The SC resistor's switches and phase inverters, with a dummy at each end."""
+    a, b = ("ga", "OUTN") if side == "a" else ("gb", "OUTP")
+    n = lambda s: f"{side}_{s}"
+    if polarity == "n":
+        rail, size, on1, on2 = "VSS", "switch_n", "PH1", "PH2"
+        inverters = [Mos(size, n("ph1b"), "PH1", rail, rail), Mos(size, n("ph2b"), "PH2", rail, rail)]
+    else:
+        rail, size, on1, on2 = "VDD", "switch_p", n("ph1b"), n("ph2b")
+        inverters = [Mos(size, n("ph1b"), "PH1", rail, rail), Mos(size, n("ph2b"), "PH2", rail, rail)]
+    dummy = lambda: Mos(size, rail, rail, rail, rail)
+    switches = [
+        Mos(size, a, on2, n("n1"), rail),
+        Mos(size, n("n1"), on1, n("p"), rail),
+        Mos(size, n("p"), on2, n("q3"), rail),
+        Mos(size, n("q3"), on1, n("q4"), rail),
+        Mos(size, n("p"), on2, n("q4"), rail),
+        Mos(size, n("n4"), on1, n("q3"), rail),
+        Mos(size, b, on2, n("n4"), rail),
+    ]
+    return [dummy()] + switches + [dummy()] + inverters
+
+
+def sc_caps(side):
+    n = lambda s: f"{side}_{s}"
+    return [Mim("sc", n("n1"), n("mid")), Mim("sc", n("mid"), n("n4")),
+            Mim("sc", n("p"), n("q3")), Mim("sc", n("p"), n("q4"))]
+
+
+def pair_units():
+    units = SIZE["pair"][4]
+    order = "".join("AB" if k % 2 == 0 else "BA" for k in range(units))
+    nets = {"A": ("fa", "ga"), "B": ("fb", "gb")}
+    devices = [Mos("pair", "tail", "tail", "tail", "tail")]
+    devices += [Mos("pair", nets[c][0], nets[c][1], "tail", "tail", flip=k < units)
+                for k, c in enumerate(order)]
+    devices.append(Mos("pair", "tail", "tail", "tail", "tail", flip=True))
+    return devices
+
+
+def sink_units():
+    units = SIZE["sink"][4]
+    left = ["fa" if k % 2 == 0 else "fb" for k in range(units)]
+    right = ["fb" if k % 2 == 0 else "fa" for k in range(units)]
+    order = ["VSS", "cmx"] + left[::-1] + right + ["dumpx", "VSS"]
+    gates = {"VSS": "VSS", "cmx": "vcmfb", "fa": "vcmfb", "fb": "vcmfb", "dumpx": "cmdump"}
+    size = {"cmx": "cm_diode", "dumpx": "cm_diode"}
+    half = len(order) // 2
+    devices = [Tie("VSS")]
+    devices += [Mos(size.get(d, "sink"), d, gates[d], "VSS", "VSS", flip=k < half)
+                for k, d in enumerate(order)]
+    devices.append(Tie("VSS"))
+    return devices
+
+
+def tails():
+    return [Mos("tail", "tail", "IREF", "VDD", "VDD") for _ in range(SIZE["tail"][4])]
+
+
+def top_row():
+    center = Group(pair_units(), well="tail")
+    center.elements.insert(0, Tie("tail"))
+    center.elements.append(Tie("tail"))
+    sides = [
+        (Group([Tie("VDD")] + tails(), "VDD"), Group([Tie("VDD")] + tails(), "VDD")),
+        (Group([Tie("VDD"),
+                Mos("cascode_p", "OUTP", "vcp", "tb", "VDD"),
+                Mos("source_p", "tb", "IREF", "VDD", "VDD"),
+                Mos("switch_p", "cms", "settleb", "OUTP", "VDD"),
+                Mos("switch_p", "gb", "settleb", "OUTP", "VDD")], "VDD"),
+         Group([Tie("VDD"),
+                Mos("cascode_p", "OUTN", "vcp", "ta", "VDD"),
+                Mos("source_p", "ta", "IREF", "VDD", "VDD"),
+                Mos("switch_p", "cms", "settleb", "OUTN", "VDD"),
+                Mos("switch_p", "ga", "settleb", "OUTN", "VDD")], "VDD")),
+        (Group([Tie("mcp"),
+                Mos("pseudo", "OUTP", "mcp", "mcp", "mcp"),
+                Mos("pseudo", "cms", "mcp", "mcp", "mcp")], "mcp"),
+         Group([Tie("mcn"),
+                Mos("pseudo", "OUTN", "mcn", "mcn", "mcn"),
+                Mos("pseudo", "cms", "mcn", "mcn", "mcn")], "mcn")),
+        (Group([Tie("cmt"),
+                Mos("cm_pair", "cmdump", "cms", "cmt", "cmt"),
+                Mos("cm_pair", "vcmfb", "VCM", "cmt", "cmt")], "cmt"),
+         Group([Tie("VDD"),
+                Mos("ref", "IREF", "IREF", "VDD", "VDD"),
+                Mos("ref", "nref1", "IREF", "VDD", "VDD"),
+                Mos("ref", "nref", "IREF", "nref1", "VDD"),
+                Mos("ref", "vcn", "IREF", "VDD", "VDD")], "VDD")),
+        (Group([Tie("VDD"),
+                Mos("cm_tail", "cmt", "IREF", "VDD", "VDD"),
+                Mos("cm_extra", "vcmfb", "IREF", "VDD", "VDD")], "VDD"),
+         Group([Tie("VDD"),
+                Mos("cascode_p_d", "vcp", "vcp", "VDD", "VDD"),
+                Mos("switch_p", "settleb", "SETTLE", "VDD", "VDD")], "VDD")),
+        (Group([Tie("VDD")] + sc_switches("b", "p"), "VDD"),
+         Group([Tie("VDD")] + sc_switches("a", "p"), "VDD")),
+        (Group(sc_caps("b") + [Mim("sense", "OUTP", "cms"), Mim("load", "OUTP", "VSS")]),
+         Group(sc_caps("a") + [Mim("sense", "OUTN", "cms"), Mim("load", "OUTN", "VSS")])),
+    ]
+    return center, sides
+
+
+def bottom_row():
+    center = Group(sink_units())
+    sides = [
+        (Group([Mos("cm_cascode", "cmdump", "vcn", "dumpx", "VSS"), Tie("VSS")]),
+         Group([Mos("cm_cascode", "vcmfb", "vcn", "cmx", "VSS"), Tie("VSS")])),
+        (Group([Mos("cascode_n", "OUTP", "vcn", "fb", "VSS"),
+                Mos("switch_n", "cms", "SETTLE", "OUTP", "VSS"),
+                Mos("switch_n", "gb", "SETTLE", "OUTP", "VSS"), Tie("VSS")]),
+         Group([Mos("cascode_n", "OUTN", "vcn", "fa", "VSS"),
+                Mos("switch_n", "cms", "SETTLE", "OUTN", "VSS"),
+                Mos("switch_n", "ga", "SETTLE", "OUTN", "VSS"), Tie("VSS")])),
+        (Group([Mos("switch_n", "settleb", "SETTLE", "VSS", "VSS"), Tie("VSS")]),
+         Group([Mos("refcas", "nref", "nref", "VSS", "VSS"),
+                Mos("refcas", "vcp", "nref", "VSS", "VSS"),
+                Mos("cascode_n_d", "vcn", "vcn", "VSS", "VSS"), Tie("VSS")])),
+        (Group(sc_switches("b", "n") + [Tie("VSS")]),
+         Group(sc_switches("a", "n") + [Tie("VSS")])),
+    ]
+    return center, sides
+
+
+# ------------------------------------------------------------------------------
+# Cin and Cf arrays
+# ------------------------------------------------------------------------------
+def array_slots(side):
+    """Feedback units at the centre, input units round them, a ring of dummies."""
+    top_in, gate, out = ("INP", "ga", "OUTN") if side == "a" else ("INN", "gb", "OUTP")
+    used = CAP["input_units"] + CAP["fb_units"]
+    cols = math.ceil(math.sqrt(used))
+    rows = math.ceil(used / cols)
+    centre = ((cols - 1) / 2, (rows - 1) / 2)
+    core = sorted(((r, c) for r in range(rows) for c in range(cols)),
+                  key=lambda rc: ((rc[1] - centre[0]) ** 2 + (rc[0] - centre[1]) ** 2, rc))
+    kinds = {}
+    for index, (r, c) in enumerate(core):
+        if index < CAP["fb_units"]:
+            kinds[(r + 1, c + 1)] = (gate, out)
+        elif index < used:
+            kinds[(r + 1, c + 1)] = (top_in, gate)
+    slots = {}
+    for r in range(rows + 2):
+        for c in range(cols + 2):
+            slots[(r, c)] = kinds.get((r, c), ("VSS", "VSS"))
+    return slots, rows + 2, cols + 2, [top_in, gate, out, "VSS"]
+
+
+def draw_array(cell, side, templates, x_inner, y_mid, flip):
+    """Returns the bus x of each net and the strips' y."""
+    slots, rows, cols, nets = array_slots(side)
+    tpl = templates[("mim", CAP["unit"])]
+    px, py = UNIT_PITCH
+    offset = {net: (k - (len(nets) - 1) / 2) * STRIP_PITCH for k, net in enumerate(nets)}
+    bus_x = {net: x_inner + (1.5 + k) * BUS_PITCH * (-1 if flip else 1)
+             for k, net in enumerate(nets)}
+    start = x_inner + (len(nets) + 1) * BUS_PITCH * (-1 if flip else 1)
+    strips = {net: [] for net in nets}
+    outer = start + (cols * px) * (-1 if flip else 1)
+    for r in range(rows):
+        y = y_mid + (r - (rows - 1) / 2) * py
+        for c in range(cols):
+            x = start + (c + 0.5) * px * (-1 if flip else 1)
+            frame = Frame(x, y, flip)
+            reference(cell, tpl.cell, frame)
+            top, bottom = slots[(r, c)]
+            square(cell, VIA4, -3.0, offset[top], 0.8, frame)
+            strip = tpl.strip
+            box(cell, MET4, strip[0], offset[bottom] - 0.75, strip[2] + 1.2, offset[bottom] + 0.75, frame)
+            square(cell, VIA4, strip[2] + 0.5, offset[bottom], 0.8, frame)
+        for net in nets:
+            ys = y + offset[net]
+            inner = bus_x[net] + (1.0 if flip else -1.0)
+            box(cell, MET5, inner, ys - 1.0, outer, ys + 1.0)
+            square(cell, VIA4, bus_x[net], ys, 0.8)
+            strips[net].append(ys)
+    return bus_x, strips, abs(outer - x_inner)
+
+
+# ------------------------------------------------------------------------------
+# Channel between the rows
+# ------------------------------------------------------------------------------
+def assign_tracks(spans):
+    """Left-edge packing of net intervals onto horizontal tracks."""
+    tracks, ends = {}, []
+    for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        for index, end in enumerate(ends):
+            if end + 1.2 < low:
+                ends[index] = high
+                tracks[net] = index
+                break
+        else:
+            tracks[net] = len(ends)
+            ends.append(high)
+    return tracks, len(ends)
+
+
+def build(folder):
+    templates = generate(template_keys(), os.path.join(folder, "devices"))
+    library = gdstk.Library("preamp_stage1")
+    for tpl in templates.values():
+        for dependency in [tpl.cell] + tpl.cell.dependencies(True):
+            if dependency not in library.cells:
+                library.add(dependency)
+    top = gdstk.Cell("preamp_stage1")
+
+    # rows
+    upper_pins, lower_pins = [], []
+    center, sides = top_row()
+    upper, upper_extent, upper_span = build_row("stage1_pmos", center, sides, templates, upper_pins)
+    finish_top_row(upper, upper_extent, templates)
+    center, sides = bottom_row()
+    lower, lower_extent, lower_span = build_row("stage1_nmos", center, sides, templates, lower_pins)
+    finish_bottom_row(lower, lower_extent, templates, lower_span)
+    library.add(upper, lower)
+    span = max(upper_span, lower_span) + 2.0
+
+    # arrays and their buses, placed before the channel is known
+    bus_points = []
+    arrays = {}
+    for side, flip in (("a", True), ("b", False)):
+        x_inner = -span if flip else span
+        arrays[side] = (x_inner, flip)
+        slots, rows, cols, nets = array_slots(side)
+        for k, net in enumerate(nets):
+            bus_points.append((x_inner + (1.5 + k) * BUS_PITCH * (-1 if flip else 1), net))
+
+    # tracks
+    spans = {}
+    for x, _, net, _ in upper_pins + lower_pins:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    for x, net in bus_points:
+        low, high = spans.get(net, (x, x))
+        spans[net] = (min(low, x), max(high, x))
+    spans = {net: (low - 1.0, high + 1.0) for net, (low, high) in spans.items()}
+    tracks, count = assign_tracks(spans)
+    channel = count * TRACK_PITCH + 2 * CHANNEL_GAP
+    track_y = {net: channel / 2 - CHANNEL_GAP - (index + 0.5) * TRACK_PITCH
+               for net, index in tracks.items()}
+    y_upper = channel / 2 + PIN_G + 0.9
+    y_lower = -channel / 2 - PIN_G - 0.9
+    top.add(gdstk.Reference(upper, (0, y_upper)))
+    top.add(gdstk.Reference(lower, (0, y_lower), x_reflection=True))
+    for net, (low, high) in spans.items():
+        y = track_y[net]
+        box(top, MET3, low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+
+    # stubs: metal 2 down from the PMOS row, metal 4 up from the NMOS row
+    for x, y, net, layer in upper_pins:
+        y += y_upper
+        if layer != MET2:
+            stack(top, x, y)
+        box(top, MET2, x - 0.15, track_y[net], x + 0.15, y)
+        square(top, MET2, x, track_y[net], 0.44)
+        square(top, VIA2, x, track_y[net], 0.2)
+    for x, y, net, layer in lower_pins:
+        y = y_lower - y
+        if layer != MET4:
+            stack(top, x, y)
+        box(top, MET4, x - 0.2, y, x + 0.2, track_y[net])
+        square(top, MET4, x, track_y[net], 0.44)
+        square(top, VIA3, x, track_y[net], 0.2)
+
+    # arrays
+    array_cells = {}
+    for side, (x_inner, flip) in arrays.items():
+        cell = gdstk.Cell(f"stage1_caps_{side}")
+        bus_x, strips, width = draw_array(cell, side, templates, x_inner, 0.0, flip)
+        for net, x in bus_x.items():
+            ys = strips[net] + [track_y[net]]
+            box(cell, MET4, x - 0.6, min(ys) - 0.8, x + 0.6, max(ys) + 0.8)
+            square(cell, VIA3, x, track_y[net], 0.2)
+        library.add(cell)
+        top.add(gdstk.Reference(cell))
+
+    # ports
+    for port in ("INP", "INN", "OUTP", "OUTN", "VCM", "PH1", "PH2", "SETTLE", "IREF", "VDD", "VSS"):
+        low, high = spans[port]
+        top.add(gdstk.Label(port, ((low + high) / 2, track_y[port]), layer=70, texttype=5))
+
+    library.add(top)
+    return library, top
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--out", default="build/layout/preamp_stage1.gds")
+    arguments = parser.parse_args()
+    folder = os.path.dirname(os.path.abspath(arguments.out))
+    library, top = build(folder)
+    library.write_gds(arguments.out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"preamp_stage1: {x1 - x0:.1f} x {y1 - y0:.1f} um, {arguments.out}")
+
+
+if __name__ == "__main__":
+    sys.exit(main())
