@@ -73,6 +73,7 @@ CHANNEL_GAP = 0.9
 UNIT_PITCH  = (26.5, 24.6)
 STRIP_PITCH = 3.6
 BUS_PITCH   = 2.6
+QUIET       = ("ga", "gb")
 
 
 def snap(value):
@@ -516,7 +517,7 @@ def array_slots(side):
     for r in range(rows + 2):
         for c in range(cols + 2):
             slots[(r, c)] = kinds.get((r, c), ("VSS", "VSS"))
-    return slots, rows + 2, cols + 2, [top_in, gate, out, "VSS"]
+    return slots, rows + 2, cols + 2, [top_in, gate, "VSS", out]
 
 
 def draw_array(cell, side, templates, x_inner, y_mid, flip):
@@ -524,16 +525,16 @@ def draw_array(cell, side, templates, x_inner, y_mid, flip):
     slots, rows, cols, nets = array_slots(side)
     tpl = templates[("mim", CAP["unit"])]
     px, py = UNIT_PITCH
+    sign = -1 if flip else 1
     offset = {net: (k - (len(nets) - 1) / 2) * STRIP_PITCH for k, net in enumerate(nets)}
-    bus_x = {net: x_inner + (1.5 + k) * BUS_PITCH * (-1 if flip else 1)
-             for k, net in enumerate(nets)}
-    start = x_inner + (len(nets) + 1) * BUS_PITCH * (-1 if flip else 1)
+    bus_x = {net: x_inner + (1.5 + k) * BUS_PITCH * sign for k, net in enumerate(nets)}
+    start = x_inner + (len(nets) + 1) * BUS_PITCH * sign
     strips = {net: [] for net in nets}
-    outer = start + (cols * px) * (-1 if flip else 1)
     for r in range(rows):
         y = y_mid + (r - (rows - 1) / 2) * py
+        reach = {}
         for c in range(cols):
-            x = start + (c + 0.5) * px * (-1 if flip else 1)
+            x = start + (c + 0.5) * px * sign
             frame = Frame(x, y, flip)
             reference(cell, tpl.cell, frame)
             top, bottom = slots[(r, c)]
@@ -541,13 +542,15 @@ def draw_array(cell, side, templates, x_inner, y_mid, flip):
             strip = tpl.strip
             box(cell, MET4, strip[0], offset[bottom] - 0.75, strip[2] + 1.2, offset[bottom] + 0.75, frame)
             square(cell, VIA4, strip[2] + 0.5, offset[bottom], 0.8, frame)
-        for net in nets:
+            reach[top] = reach[bottom] = start + (c + 1) * px * sign
+
+        # each strip runs only as far as its last unit in the row
+        for net, end in reach.items():
             ys = y + offset[net]
-            inner = bus_x[net] + (1.0 if flip else -1.0)
-            box(cell, MET5, inner, ys - 1.0, outer, ys + 1.0)
+            box(cell, MET5, bus_x[net] - sign, ys - 1.0, end, ys + 1.0)
             square(cell, VIA4, bus_x[net], ys, 0.8)
             strips[net].append(ys)
-    return bus_x, strips, abs(outer - x_inner)
+    return bus_x, strips
 
 
 # ------------------------------------------------------------------------------
@@ -566,6 +569,16 @@ def assign_tracks(spans):
             tracks[net] = len(ends)
             ends.append(high)
     return tracks, len(ends)
+
+
+def channel_tracks(spans):
+    """Gate nodes get a track of their own with an empty track either side."""
+    quiet = {net: span for net, span in spans.items() if net in QUIET}
+    tracks, count = assign_tracks({n: v for n, v in spans.items() if n not in QUIET})
+    shielded, extra = assign_tracks(quiet)
+    for net, index in shielded.items():
+        tracks[net] = count + 1 + 2 * index
+    return tracks, count + 2 * extra + 1
 
 
 def build(folder):
@@ -607,7 +620,7 @@ def build(folder):
         low, high = spans.get(net, (x, x))
         spans[net] = (min(low, x), max(high, x))
     spans = {net: (low - 1.0, high + 1.0) for net, (low, high) in spans.items()}
-    tracks, count = assign_tracks(spans)
+    tracks, count = channel_tracks(spans)
     channel = count * TRACK_PITCH + 2 * CHANNEL_GAP
     track_y = {net: channel / 2 - CHANNEL_GAP - (index + 0.5) * TRACK_PITCH
                for net, index in tracks.items()}
@@ -639,7 +652,7 @@ def build(folder):
     array_cells = {}
     for side, (x_inner, flip) in arrays.items():
         cell = gdstk.Cell(f"stage1_caps_{side}")
-        bus_x, strips, width = draw_array(cell, side, templates, x_inner, 0.0, flip)
+        bus_x, strips = draw_array(cell, side, templates, x_inner, 0.0, flip)
         for net, x in bus_x.items():
             ys = strips[net] + [track_y[net]]
             box(cell, MET4, x - 0.6, min(ys) - 0.8, x + 0.6, max(ys) + 0.8)
