@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all check chain blocks pytest sizing clean
+.PHONY: all layout layout_plot check chain blocks pytest sizing clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -19,9 +19,24 @@ build/rtl/sequencer.vvp: rtl/sequencer.sv
 	iverilog -g2012 -o $@ $<
 
 # ------------------------------------------------------------------------------
+# Layout: first preamplifier stage, and its plot for the documents
+# ------------------------------------------------------------------------------
+LAYOUT := build/layout/preamp_stage1.gds
+
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/preamp_stage1.py
+	mkdir -p build/layout
+	$(PYTHON) layout/preamp_stage1.py --out $@
+
+layout_plot: $(LAYOUT)
+	$(PYTHON) tools/plot_layout.py $(LAYOUT) doc/preamp_stage1_layout.png \
+	    --cell preamp_stage1 --source layout/preamp_stage1.py
+
+# ------------------------------------------------------------------------------
 # Tests: sign-off of every configuration, open items, Python tests
 # ------------------------------------------------------------------------------
-check: all
+check: all layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	    echo "== signoff run $$config"; \

@@ -73,7 +73,6 @@ rref    mid     vcm     2k
 
 xstage1 ra la s1p s1n vcm ph1 ph2 settle iref1 vdd 0 preamp_stage1
 xstage2 s1p s1n s2p s2n vcm ph1 ph2 settle iref2 vdd 0 preamp_stage2
-xws1    s1p s1n 0 preamp_stage1_wires
 xws2    s2p s2n 0 preamp_stage2_wires
 
 * ECG low-pass and two demodulated baseband inputs as their capacitance

@@ -73,7 +73,6 @@ xbbi    dip din ioutp ioutn settle irefi vdd 0 baseband_lpf
 xbbq    dqp dqn qoutp qoutn settle irefq vdd 0 baseband_lpf
 
 xwra    ra la 0 carrier_source_wires
-xws1    s1p s1n 0 preamp_stage1_wires
 xws2    s2p s2n 0 preamp_stage2_wires
 xwecg   ecgp ecgn 0 ecg_lpf_wires
 xwdemi  dip din 0 demodulator_wires

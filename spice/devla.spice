@@ -69,7 +69,6 @@ xdrvb02    nb0        VSS VSS VDD VDD B0         sky130_fd_sc_hd__inv_1
 * and extracted loses its line here.
 xwbias     IREF_CAR IREF_S1 IREF_S2 IREF_ECG IREF_BBI IREF_BBQ VSS bias_wires
 xwcarrier  RA LA VSS carrier_source_wires
-xwstage1   S1P S1N VSS preamp_stage1_wires
 xwstage2   S2P S2N VSS preamp_stage2_wires
 xwecglpf   ECGP ECGN VSS ecg_lpf_wires
 xwdemodi   DIP DIN VSS demodulator_wires
@@ -98,11 +97,6 @@ cwbbq      BBQ  VSS  40f
 cwra       RA   VSS  50f          $ pad route and stage-1 input plates
 cwla       LA   VSS  50f
 .ends carrier_source_wires
-
-.subckt preamp_stage1_wires OUTP OUTN VSS
-cwp        OUTP   VSS  15f
-cwn        OUTN   VSS  15f
-.ends preamp_stage1_wires
 
 .subckt preamp_stage2_wires OUTP OUTN VSS
 cwp        OUTP   VSS  40f        $ fans out to the ECG low-pass and both demodulators
