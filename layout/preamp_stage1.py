@@ -14,29 +14,35 @@ import gdstk
 # ------------------------------------------------------------------------------
 # Device sizes
 # ------------------------------------------------------------------------------
-# Width is that of one drawn unit (all its fingers). Units are per side for the
-# matched groups (pair, sink, tail) and in all for the rest. The totals must equal
-# the schematic's, which LVS checks.
-#                   model             width   length  fingers units
+# Width is that of one drawn unit, all fingers together. The drawn totals must
+# equal the schematic's, which LVS checks.
+#                   model             width   length  fingers
 SIZE = {
-    "ref":         ("pfet_01v8_lvt",  7.5,    2,      1,      1),
-    "refcas":      ("nfet_01v8",      0.42,   8,      1,      1),
-    "cascode_p_d": ("pfet_01v8_lvt",  0.42,   8,      1,      1),
-    "cascode_n_d": ("nfet_01v8",      0.42,   20,     1,      1),
-    "switch_n":    ("nfet_01v8",      0.42,   0.15,   1,      1),
-    "switch_p":    ("pfet_01v8",      0.42,   0.15,   1,      1),
-    "tail":        ("pfet_01v8_lvt",  37.5,   2,      5,      3),
-    "pair":        ("pfet_01v8_lvt",  70,     0.5,    10,     4),
-    "sink":        ("nfet_01v8",      1.2,    16,     1,      5),
-    "cascode_n":   ("nfet_01v8",      8,      1,      2,      1),
-    "cascode_p":   ("pfet_01v8_lvt",  7.5,    2,      1,      1),
-    "source_p":    ("pfet_01v8_lvt",  18.75,  2,      2,      1),
-    "pseudo":      ("pfet_01v8",      0.42,   4,      1,      1),
-    "cm_tail":     ("pfet_01v8_lvt",  15,     2,      2,      1),
-    "cm_pair":     ("pfet_01v8_lvt",  3,      2,      1,      1),
-    "cm_extra":    ("pfet_01v8_lvt",  18.75,  2,      2,      1),
-    "cm_diode":    ("nfet_01v8",      1.2,    16,     1,      1),
-    "cm_cascode":  ("nfet_01v8",      9.6,    1,      2,      1),
+    "ref":         ("pfet_01v8_lvt",  7.5,    2,      1),
+    "refcas":      ("nfet_01v8",      0.42,   8,      1),
+    "cascode_p_d": ("pfet_01v8_lvt",  0.42,   8,      1),
+    "cascode_n_d": ("nfet_01v8",      0.42,   20,     1),
+    "switch_n":    ("nfet_01v8",      0.42,   0.15,   1),
+    "switch_p":    ("pfet_01v8",      0.42,   0.15,   1),
+    "tail":        ("pfet_01v8_lvt",  37.5,   2,      5),
+    "pair":        ("pfet_01v8_lvt",  70,     0.5,    10),
+    "sink":        ("nfet_01v8",      1.2,    16,     1),
+    "cascode_n":   ("nfet_01v8",      8,      1,      2),
+    "cascode_p":   ("pfet_01v8_lvt",  7.5,    2,      1),
+    "source_p":    ("pfet_01v8_lvt",  18.75,  2,      2),
+    "pseudo":      ("pfet_01v8",      0.42,   4,      1),
+    "cm_tail":     ("pfet_01v8_lvt",  15,     2,      2),
+    "cm_pair":     ("pfet_01v8_lvt",  3,      2,      1),
+    "cm_extra":    ("pfet_01v8_lvt",  18.75,  2,      2),
+    "cm_diode":    ("nfet_01v8",      1.2,    16,     1),
+    "cm_cascode":  ("nfet_01v8",      9.6,    1,      2),
+}
+
+# units per side of the matched groups
+UNITS = {
+    "tail": 3,
+    "pair": 4,
+    "sink": 5,
 }
 
 # MIM side in um and unit counts (input and feedback units per side)
@@ -52,12 +58,12 @@ CAP = {
 # ------------------------------------------------------------------------------
 # Layers and rules
 # ------------------------------------------------------------------------------
-NWELL, DIFF, TAP, POLY = (64, 20), (65, 20), (65, 44), (66, 20)
+NWELL, DIFF, TAP = (64, 20), (65, 20), (65, 44)
 LICON, LI, MCON = (66, 44), (67, 20), (67, 44)
 MET1, VIA1, MET2, VIA2 = (68, 20), (68, 44), (69, 20), (69, 44)
 MET3, VIA3, MET4, VIA4, MET5 = (70, 20), (70, 44), (71, 20), (71, 44), (72, 20)
 NSDM, PSDM = (93, 44), (94, 20)
-LABEL = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
+MET3_LABEL = (70, 5)
 
 GRID        = 0.005
 PIN_S       = 0.6     # source bar below a device
@@ -85,7 +91,7 @@ def snap(value):
 # ------------------------------------------------------------------------------
 def template_keys():
     keys = set()
-    for model, width, length, fingers, _ in SIZE.values():
+    for model, width, length, fingers in SIZE.values():
         keys.add(("mos", model, snap(width / fingers), length, fingers))
     for name in ("unit", "load", "sense", "sc"):
         keys.add(("mim", CAP[name]))
@@ -205,7 +211,7 @@ def tap_strip(cell, x0, x1, y0, kind):
 # ------------------------------------------------------------------------------
 class Mos:
     def __init__(self, size, drain, gate, source, body, flip=False):
-        model, width, length, fingers, _ = SIZE[size]
+        model, width, length, fingers = SIZE[size]
         self.key = ("mos", model, snap(width / fingers), length, fingers)
         self.nets = {"D": drain, "G": gate, "S": source}
         self.body, self.flip, self.pmos = body, flip, model.startswith("p")
@@ -401,7 +407,7 @@ def sc_caps(side):
 
 
 def pair_units():
-    units = SIZE["pair"][4]
+    units = UNITS["pair"]
     order = "".join("AB" if k % 2 == 0 else "BA" for k in range(units))
     nets = {"A": ("fa", "ga"), "B": ("fb", "gb")}
     devices = [Mos("pair", "tail", "tail", "tail", "tail")]
@@ -412,7 +418,7 @@ def pair_units():
 
 
 def sink_units():
-    units = SIZE["sink"][4]
+    units = UNITS["sink"]
     left = ["fa" if k % 2 == 0 else "fb" for k in range(units)]
     right = ["fb" if k % 2 == 0 else "fa" for k in range(units)]
     order = ["VSS", "cmx"] + left[::-1] + right + ["dumpx", "VSS"]
@@ -427,7 +433,7 @@ def sink_units():
 
 
 def tails():
-    return [Mos("tail", "tail", "IREF", "VDD", "VDD") for _ in range(SIZE["tail"][4])]
+    return [Mos("tail", "tail", "IREF", "VDD", "VDD") for _ in range(UNITS["tail"])]
 
 
 def top_row():
@@ -663,14 +669,15 @@ def build(folder):
     # ports
     for port in ("INP", "INN", "OUTP", "OUTN", "VCM", "PH1", "PH2", "SETTLE", "IREF", "VDD", "VSS"):
         low, high = spans[port]
-        top.add(gdstk.Label(port, ((low + high) / 2, track_y[port]), layer=70, texttype=5))
+        top.add(gdstk.Label(port, ((low + high) / 2, track_y[port]), layer=MET3_LABEL[0],
+                            texttype=MET3_LABEL[1]))
 
     library.add(top)
     return library, top
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw preamp_stage1 to a GDS file.")
     parser.add_argument("--out", default="build/layout/preamp_stage1.gds")
     arguments = parser.parse_args()
     folder = os.path.dirname(os.path.abspath(arguments.out))
