@@ -80,6 +80,9 @@ UNIT_PITCH  = (26.5, 24.6)
 STRIP_PITCH = 3.6
 BUS_PITCH   = 2.6
 QUIET       = ("ga", "gb")
+SC_STEP     = 0.6     # pin step inside the SC block
+SC_GAP      = 0.5
+SC_PITCH    = 1.5     # wide track pitch, because every fF on the middle nodes moves Req
 
 
 def snap(value):
@@ -210,16 +213,17 @@ def tap_strip(cell, x0, x1, y0, kind):
 # Row elements
 # ------------------------------------------------------------------------------
 class Mos:
-    def __init__(self, size, drain, gate, source, body, flip=False):
+    def __init__(self, size, drain, gate, source, body, flip=False, step=PIN_STEP):
         model, width, length, fingers = SIZE[size]
+        self.step = step
         self.key = ("mos", model, snap(width / fingers), length, fingers)
         self.nets = {"D": drain, "G": gate, "S": source}
         self.body, self.flip, self.pmos = body, flip, model.startswith("p")
 
     def measure(self, tpl):
         self.tpl = tpl
-        self.gx = tpl.strips[0][0] + 0.115 - PIN_STEP
-        self.dx = tpl.strips[-1][0] + 0.115 + PIN_STEP
+        self.gx = tpl.strips[0][0] + 0.115 - self.step
+        self.dx = tpl.strips[-1][0] + 0.115 + self.step
         left, right = min(tpl.x0, self.gx - 0.4), max(tpl.x1, self.dx + 0.4)
         return left, right
 
@@ -377,33 +381,134 @@ def finish_bottom_row(cell, extent, templates, span):
 # ------------------------------------------------------------------------------
 # Netlist of the stage, arranged as rows
 # ------------------------------------------------------------------------------
-def sc_switches(side, polarity):
-    """The SC resistor's switches and phase inverters, with a dummy at each end."""
-    a, b = ("ga", "OUTN") if side == "a" else ("gb", "OUTP")
-    n = lambda s: f"{side}_{s}"
-    if polarity == "n":
-        rail, size, on1, on2 = "VSS", "switch_n", "PH1", "PH2"
-        inverters = [Mos(size, n("ph1b"), "PH1", rail, rail), Mos(size, n("ph2b"), "PH2", rail, rail)]
-    else:
-        rail, size, on1, on2 = "VDD", "switch_p", n("ph1b"), n("ph2b")
-        inverters = [Mos(size, n("ph1b"), "PH1", rail, rail), Mos(size, n("ph2b"), "PH2", rail, rail)]
-    dummy = lambda: Mos(size, rail, rail, rail, rail)
-    switches = [
-        Mos(size, a, on2, n("n1"), rail),
-        Mos(size, n("n1"), on1, n("p"), rail),
-        Mos(size, n("p"), on2, n("q3"), rail),
-        Mos(size, n("q3"), on1, n("q4"), rail),
-        Mos(size, n("p"), on2, n("q4"), rail),
-        Mos(size, n("n4"), on1, n("q3"), rail),
-        Mos(size, b, on2, n("n4"), rail),
-    ]
-    return [dummy()] + switches + [dummy()] + inverters
+class ScBlock:
+    """One SC resistor: switch columns of a PMOS over an NMOS, local tracks
+    between them and the four MIM units above. Only A, B, the phases and the
+    supplies leave the block, so the middle nodes see a few fF of wiring."""
 
+    EXTERNAL = ("VDD", "PH1", "PH2", "VSS")
 
-def sc_caps(side):
-    n = lambda s: f"{side}_{s}"
-    return [Mim("sc", n("n1"), n("mid")), Mim("sc", n("mid"), n("n4")),
-            Mim("sc", n("p"), n("q3")), Mim("sc", n("p"), n("q4"))]
+    def __init__(self, side, flip=False):
+        self.side, self.flip, self.key, self.body, self.pmos = side, flip, None, None, False
+
+    def columns(self):
+        a, b = ("ga", "OUTN") if self.side == "a" else ("gb", "OUTP")
+        n = lambda name: f"{self.side}_{name}"
+        p_switch = lambda d, g, s: Mos("switch_p", d, g, s, "VDD", step=SC_STEP)
+        n_switch = lambda d, g, s: Mos("switch_n", d, g, s, "VSS", step=SC_STEP)
+        gate = {"PH1": n("ph1b"), "PH2": n("ph2b")}
+        columns = [(Tie("VDD"), Tie("VSS")),
+                   (p_switch("VDD", "VDD", "VDD"), n_switch("VSS", "VSS", "VSS"))]
+        for drain, phase, source in ((a, "PH2", n("n1")), (n("n1"), "PH1", n("p")),
+                                     (n("p"), "PH2", n("q3")), (n("q3"), "PH1", n("q4")),
+                                     (n("p"), "PH2", n("q4")), (n("n4"), "PH1", n("q3")),
+                                     (b, "PH2", n("n4"))):
+            columns.append((p_switch(drain, gate[phase], source), n_switch(drain, phase, source)))
+        columns.append((p_switch("VDD", "VDD", "VDD"), n_switch("VSS", "VSS", "VSS")))
+        for phase in ("PH1", "PH2"):
+            columns.append((p_switch(gate[phase], phase, "VDD"), n_switch(gate[phase], phase, "VSS")))
+        caps = [Mim("sc", n("n1"), n("mid")), Mim("sc", n("mid"), n("n4")),
+                Mim("sc", n("p"), n("q3")), Mim("sc", n("p"), n("q4"))]
+        order = ["VDD", n("ph1b"), n("ph2b"), a, n("n1"), n("mid"), n("n4"), n("p"),
+                 n("q3"), n("q4"), b, "PH1", "PH2", "VSS"]
+        return columns, caps, order, (a, b)
+
+    def build(self, templates):
+        side = self.side
+        columns, caps, order, ends = self.columns()
+        upper, lower, top = (gdstk.Cell(f"sc_{side}_{part}") for part in ("pmos", "nmos", "caps"))
+        self.cells = [upper, lower, top]
+        block = gdstk.Cell(f"sc_resistor_{side}")
+        self.cells.append(block)
+
+        # switch columns
+        p_pins, n_pins, ties, x = [], [], [], 0.0
+        for p_device, n_device in columns:
+            spans = []
+            for device in (p_device, n_device):
+                left, right = device.measure(templates.get(device.key))
+                spans.append((left, right))
+            left = min(l for l, _ in spans)
+            right = max(r for _, r in spans)
+            x -= left
+            for device, cell, pins in ((p_device, upper, p_pins), (n_device, lower, n_pins)):
+                if isinstance(device, Tie):
+                    pins.append((x, -PIN_G, device.net, MET2))
+                    ties.append((cell, x))
+                else:
+                    device.draw(cell, x, pins)
+            x += right + SC_GAP
+        width = x - SC_GAP
+        heights = {}
+        for cell, devices in ((upper, [c[0] for c in columns]), (lower, [c[1] for c in columns])):
+            heights[cell.name] = max(templates[d.key].y1 - templates[d.key].y0 for d in devices if d.key)
+
+        # wells and taps
+        p_tap = heights[upper.name] + 0.8
+        box(upper, NWELL, -0.6, 0.0, width + 0.6, p_tap + 0.9)
+        tap_strip(upper, -0.2, width + 0.2, p_tap, "n")
+        n_tap = heights[lower.name] + 0.8
+        tap_strip(lower, -0.2, width + 0.2, n_tap, "p")
+        for cell, tie_x in ties:
+            tap_y = p_tap if cell is upper else n_tap
+            box(cell, MET1, tie_x - 0.15, -PIN_G - 0.17, tie_x + 0.15, tap_y + 0.3)
+            via1(cell, tie_x, -PIN_G)
+
+        # rows round the tracks
+        track_y = {net: PIN_G + CHANNEL_GAP + (len(order) - 0.5 - k) * SC_PITCH
+                   for k, net in enumerate(order)}
+        y_upper = PIN_G + 2 * CHANNEL_GAP + len(order) * SC_PITCH + PIN_G
+        block.add(gdstk.Reference(upper, (0, y_upper)))
+        block.add(gdstk.Reference(lower, (0, 0), x_reflection=True))
+
+        # caps above the well, their plates brought down to the tracks on metal 4
+        cap_pins, x = [], 0.0
+        for cap in caps:
+            left, right = cap.measure(templates[cap.key])
+            cap.draw(top, x - left, cap_pins)
+            x += right - left
+        y_caps = y_upper + p_tap + 0.9 + 1.5 + PIN_G
+        block.add(gdstk.Reference(top, (0, y_caps)))
+        for px, py, net, _ in cap_pins:
+            py += y_caps
+            box(block, MET4, px - 0.2, track_y[net], px + 0.2, py)
+            square(block, MET4, px, track_y[net], 0.44)
+            square(block, VIA3, px, track_y[net], 0.2)
+
+        # switch pins to the tracks
+        for pins, shift, sign in ((p_pins, y_upper, 1), (n_pins, 0.0, -1)):
+            for px, py, net, _ in pins:
+                py = shift + sign * py
+                box(block, MET2, px - 0.15, track_y[net], px + 0.15, py)
+                square(block, MET2, px, track_y[net], 0.44)
+                square(block, VIA2, px, track_y[net], 0.2)
+
+        # tracks, and exits down the side for the nets that leave the block
+        bottom = -(n_tap + 0.6 + 1.0)
+        leaving = list(ends) + list(self.EXTERNAL)
+        self.exits = []
+        for k, net in enumerate(leaving):
+            ex = width + 1.2 + k * 1.0
+            box(block, MET2, ex - 0.15, bottom - PIN_G, ex + 0.15, track_y[net])
+            square(block, MET2, ex, track_y[net], 0.44)
+            square(block, VIA2, ex, track_y[net], 0.2)
+            self.exits.append((ex, bottom - PIN_G, net))
+        for net in order:
+            reach = width + 1.2 + (len(leaving) - 1) * 1.0 if net in leaving else width
+            box(block, MET3, -0.6, track_y[net] - TRACK_WIDTH / 2, reach + 0.4,
+                track_y[net] + TRACK_WIDTH / 2)
+        self.block, self.bottom = block, bottom
+        self.right = width + 1.2 + (len(leaving) - 1) * 1.0 + 0.6
+        (self.x0, _), (self.x1, _) = block.bounding_box()
+
+    def measure(self, tpl):
+        return self.x0 - 0.6, self.x1 + 0.6
+
+    def draw(self, cell, x, pins):
+        frame = Frame(x, -self.bottom, self.flip)
+        reference(cell, self.block, frame)
+        for ex, ey, net in self.exits:
+            pins.append((*frame.point(ex, ey), net, MET2))
 
 
 def pair_units():
@@ -434,6 +539,9 @@ def sink_units():
 
 def tails():
     return [Mos("tail", "tail", "IREF", "VDD", "VDD") for _ in range(UNITS["tail"])]
+
+
+SC_BLOCKS = {}
 
 
 def top_row():
@@ -472,10 +580,8 @@ def top_row():
          Group([Tie("VDD"),
                 Mos("cascode_p_d", "vcp", "vcp", "VDD", "VDD"),
                 Mos("switch_p", "settleb", "SETTLE", "VDD", "VDD")], "VDD")),
-        (Group([Tie("VDD")] + sc_switches("b", "p"), "VDD"),
-         Group([Tie("VDD")] + sc_switches("a", "p"), "VDD")),
-        (Group(sc_caps("b") + [Mim("sense", "OUTP", "cms"), Mim("load", "OUTP", "VSS")]),
-         Group(sc_caps("a") + [Mim("sense", "OUTN", "cms"), Mim("load", "OUTN", "VSS")])),
+        (Group([SC_BLOCKS["b"], Mim("sense", "OUTP", "cms"), Mim("load", "OUTP", "VSS")]),
+         Group([SC_BLOCKS["a"], Mim("sense", "OUTN", "cms"), Mim("load", "OUTN", "VSS")])),
     ]
     return center, sides
 
@@ -495,8 +601,6 @@ def bottom_row():
          Group([Mos("refcas", "nref", "nref", "VSS", "VSS"),
                 Mos("refcas", "vcp", "nref", "VSS", "VSS"),
                 Mos("cascode_n_d", "vcn", "vcn", "VSS", "VSS"), Tie("VSS")])),
-        (Group(sc_switches("b", "n") + [Tie("VSS")]),
-         Group(sc_switches("a", "n") + [Tie("VSS")])),
     ]
     return center, sides
 
@@ -595,6 +699,12 @@ def build(folder):
             if dependency not in library.cells:
                 library.add(dependency)
     top = gdstk.Cell("preamp_stage1")
+
+    # SC resistor blocks
+    for side in ("a", "b"):
+        SC_BLOCKS[side] = ScBlock(side)
+        SC_BLOCKS[side].build(templates)
+        library.add(*SC_BLOCKS[side].cells)
 
     # rows
     upper_pins, lower_pins = [], []
