@@ -42,8 +42,12 @@ xload   s1p s1n s2p s2n vcm ph1 ph2 settle iref2 vdd 0 preamp_stage2
 
 .control
 set num_threads=1
-save v(ra) v(la) v(s1p) v(s1n)
+save v(ra) v(la) v(s1p) v(s1n) v(xdut.ga) v(xdut.gb)
 op
+let output_cm_v = (v(s1p) + v(s1n)) / 2
+let gate_v = v(xdut.ga)
+echo "output_cm_v = $&output_cm_v"
+echo "gate_v = $&gate_v"
 ac dec 20 10 10meg
 let gain = mag((v(s1p) - v(s1n)) / (v(ra) - v(la)))
 let gain_db_all = db(gain)

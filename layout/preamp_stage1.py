@@ -366,13 +366,15 @@ def finish_top_row(cell, extent, templates):
             via1(cell, x, -PIN_G)
 
 
-def finish_bottom_row(cell, extent, templates, span):
-    """One substrate tap along the whole NMOS row."""
+def finish_bottom_row(cell, extent, templates):
+    """Substrate taps along the NMOS groups, none under the MIMs."""
     height = max(templates[e.key].y1 - templates[e.key].y0
-                 for _, _, g in extent for e in g.elements if e.key)
+                 for _, _, g in extent for e in g.elements if isinstance(e, Mos))
     tap_y = height + 0.8
-    tap_strip(cell, -span, span, tap_y, "p")
-    for _, _, group in extent:
+    for left, right, group in extent:
+        if any(isinstance(e, Mim) for e in group.elements):
+            continue
+        tap_strip(cell, left - 0.2, right + 0.2, tap_y, "p")
         for x, _ in group.placed:
             box(cell, MET1, x - 0.15, -PIN_G - 0.17, x + 0.15, tap_y + 0.3)
             via1(cell, x, -PIN_G)
@@ -580,8 +582,7 @@ def top_row():
          Group([Tie("VDD"),
                 Mos("cascode_p_d", "vcp", "vcp", "VDD", "VDD"),
                 Mos("switch_p", "settleb", "SETTLE", "VDD", "VDD")], "VDD")),
-        (Group([SC_BLOCKS["b"], Mim("sense", "OUTP", "cms"), Mim("load", "OUTP", "VSS")]),
-         Group([SC_BLOCKS["a"], Mim("sense", "OUTN", "cms"), Mim("load", "OUTN", "VSS")])),
+        (Group([SC_BLOCKS["b"]]), Group([SC_BLOCKS["a"]])),
     ]
     return center, sides
 
@@ -597,10 +598,12 @@ def bottom_row():
          Group([Mos("cascode_n", "OUTN", "vcn", "fa", "VSS"),
                 Mos("switch_n", "cms", "SETTLE", "OUTN", "VSS"),
                 Mos("switch_n", "ga", "SETTLE", "OUTN", "VSS"), Tie("VSS")])),
-        (Group([Mos("switch_n", "settleb", "SETTLE", "VSS", "VSS"), Tie("VSS")]),
+        (Group([Mos("cascode_n_d", "vcn", "vcn", "VSS", "VSS"),
+                Mos("switch_n", "settleb", "SETTLE", "VSS", "VSS"), Tie("VSS")]),
          Group([Mos("refcas", "nref", "nref", "VSS", "VSS"),
-                Mos("refcas", "vcp", "nref", "VSS", "VSS"),
-                Mos("cascode_n_d", "vcn", "vcn", "VSS", "VSS"), Tie("VSS")])),
+                Mos("refcas", "vcp", "nref", "VSS", "VSS"), Tie("VSS")])),
+        (Group([Mim("sense", "OUTP", "cms"), Mim("load", "OUTP", "VSS")]),
+         Group([Mim("sense", "OUTN", "cms"), Mim("load", "OUTN", "VSS")])),
     ]
     return center, sides
 
@@ -713,7 +716,7 @@ def build(folder):
     finish_top_row(upper, upper_extent, templates)
     center, sides = bottom_row()
     lower, lower_extent, lower_span = build_row("stage1_nmos", center, sides, templates, lower_pins)
-    finish_bottom_row(lower, lower_extent, templates, lower_span)
+    finish_bottom_row(lower, lower_extent, templates)
     library.add(upper, lower)
     span = max(upper_span, lower_span) + 2.0
 
