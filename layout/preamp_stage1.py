@@ -331,9 +331,7 @@ class Group:
         extent.append((left, right, self))
         for x, tie in placed:
             pins.append((x, -PIN_G, tie.net, MET2))
-            tie.x = x
         self.placed = placed
-        self.left, self.right = left, right
 
 
 def build_row(name, center, sides, templates, pins):
@@ -500,7 +498,6 @@ class ScBlock:
             box(block, MET3, -0.6, track_y[net] - TRACK_WIDTH / 2, reach + 0.4,
                 track_y[net] + TRACK_WIDTH / 2)
         self.block, self.bottom = block, bottom
-        self.right = width + 1.2 + (len(leaving) - 1) * 1.0 + 0.6
         (self.x0, _), (self.x1, _) = block.bounding_box()
 
     def measure(self, tpl):
