@@ -384,7 +384,7 @@ def finish_bottom_row(cell, extent, templates):
 class ScBlock:
     """One SC resistor: switch columns of a PMOS over an NMOS, local tracks
     between them and the four MIM units above. Only A, B, the phases and the
-    supplies leave the block, so the middle nodes see a few fF of wiring."""
+    supplies leave the block, so the middle nodes never reach the channel."""
 
     EXTERNAL = ("VDD", "PH1", "PH2", "VSS")
 
