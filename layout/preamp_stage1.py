@@ -15,34 +15,38 @@ import gdstk
 # Device sizes
 # ------------------------------------------------------------------------------
 # Width is that of one drawn unit, all fingers together. The drawn totals must
-# equal the schematic's, which LVS checks.
+# equal the schematic's, which LVS checks. The fingers of a SERIES entry are
+# one schematic device each, joined through their shared diffusion.
 #                   model             width   length  fingers
 SIZE = {
     "ref":         ("pfet_01v8_lvt",  7.5,    2,      1),
     "refcas":      ("nfet_01v8",      0.42,   8,      1),
     "cascode_p_d": ("pfet_01v8_lvt",  0.42,   8,      1),
-    "cascode_n_d": ("nfet_01v8",      0.42,   20,     1),
+    "cascode_n_d": ("nfet_01v8",      2.4,    16,     4),
     "switch_n":    ("nfet_01v8",      0.42,   0.15,   1),
     "switch_p":    ("pfet_01v8",      0.42,   0.15,   1),
+    "sc_switch_p": ("pfet_01v8",      0.5,    0.15,   1),
     "tail":        ("pfet_01v8_lvt",  37.5,   2,      5),
-    "pair":        ("pfet_01v8_lvt",  70,     0.5,    10),
-    "sink":        ("nfet_01v8",      1.2,    16,     1),
-    "cascode_n":   ("nfet_01v8",      8,      1,      2),
+    "pair":        ("pfet_01v8_lvt",  200,    0.5,    20),
+    "sink":        ("nfet_01v8",      2.4,    16,     2),
+    "cascode_n":   ("nfet_01v8",      16,     4,      2),
     "cascode_p":   ("pfet_01v8_lvt",  7.5,    2,      1),
     "source_p":    ("pfet_01v8_lvt",  18.75,  2,      2),
     "pseudo":      ("pfet_01v8",      0.42,   4,      1),
-    "cm_tail":     ("pfet_01v8_lvt",  15,     2,      2),
+    "cm_tail":     ("pfet_01v8_lvt",  7.5,    2,      1),
     "cm_pair":     ("pfet_01v8_lvt",  3,      2,      1),
-    "cm_extra":    ("pfet_01v8_lvt",  18.75,  2,      2),
-    "cm_diode":    ("nfet_01v8",      1.2,    16,     1),
-    "cm_cascode":  ("nfet_01v8",      9.6,    1,      2),
+    "cm_extra":    ("pfet_01v8_lvt",  22.5,   2,      3),
+    "cm_diode":    ("nfet_01v8",      2.4,    16,     2),
+    "cm_cascode":  ("nfet_01v8",      22.4,   4,      4),
 }
+
+SERIES = {"cascode_n_d", "sink", "cm_diode"}
 
 # units per side of the matched groups
 UNITS = {
-    "tail": 3,
+    "tail": 5,
     "pair": 4,
-    "sink": 5,
+    "sink": 8,
 }
 
 # MIM side in um and unit counts (input and feedback units per side)
@@ -50,7 +54,7 @@ CAP = {
     "unit":        22.2,
     "input_units": 10,
     "fb_units":    1,
-    "load":        29.8,
+    "load":        60.0,
     "sense":       9.8,
     "sc":          2.0,
 }
@@ -83,6 +87,8 @@ QUIET       = ("ga", "gb")
 SC_STEP     = 0.6     # pin step inside the SC block
 SC_GAP      = 0.5
 SC_PITCH    = 1.5     # wide track pitch, because every fF on the middle nodes moves Req
+MIM_MAX     = 30.0    # largest side the kit's MIM generator draws
+VIA3_PITCH  = 0.4
 
 
 def snap(value):
@@ -112,8 +118,9 @@ def generate(keys, folder):
             lines.append(f"magic::gencell sky130::sky130_fd_pr__{model} d{index} "
                          f"w {width} l {length} nf {fingers} m 1 guard 0 topc 1 botc 0")
         else:
+            side = min(key[1], MIM_MAX)
             lines.append(f"magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 d{index} "
-                         f"w {key[1]} l {key[1]} nx 1 ny 1")
+                         f"w {side} l {side} nx 1 ny 1")
         lines += [f"save tpl{index}", f"gds write tpl{index}.gds"]
     lines.append("quit -noprompt")
     with open(os.path.join(folder, "generate.tcl"), "w") as handle:
@@ -126,8 +133,53 @@ def generate(keys, folder):
     for index, key in enumerate(keys):
         source = gdstk.read_gds(os.path.join(folder, f"tpl{index}.gds"))
         device = [c for c in source.cells if c.name.startswith("sky130_fd_pr")][0]
+        if key[0] == "mim" and key[1] > MIM_MAX:
+            device = stretch_mim(device, key[1])
         templates[key] = Template(key, device)
     return templates
+
+
+def stretch_mim(cell, side):
+    """A MIM over the generator's limit, drawn as one device so that LVS sees
+    the schematic's single capacitor. Every edge of the largest unit moves out
+    from the capm centre, and both via3 arrays are filled again at their pitch."""
+    rectangles = {}
+    for polygon in cell.polygons:
+        (a, b), (c, d) = polygon.bounding_box()
+        rectangles.setdefault((polygon.layer, polygon.datatype), []).append((a, b, c, d))
+    capm = rectangles[(89, 44)][0]
+    grow = (side - (capm[2] - capm[0])) / 2
+    cx, cy = (capm[0] + capm[2]) / 2, (capm[1] + capm[3]) / 2
+    move = lambda value, centre: value + (grow if value > centre else -grow)
+    stretched = gdstk.Cell(f"{cell.name}_{side:g}")
+    for layer, shapes in rectangles.items():
+        if layer == VIA3:
+            continue
+        for a, b, c, d in shapes:
+            box(stretched, layer, move(a, cx), move(b, cy), move(c, cx), move(d, cy))
+
+    # plate vias inside capm, then the column on the bottom plate beyond it
+    vias = rectangles[VIA3]
+    plate = [v for v in vias if v[2] <= capm[2]]
+    column = [v for v in vias if v[0] > capm[2]]
+    x0, x1 = capm[0] - grow, capm[2] + grow
+    y0, y1 = capm[1] - grow, capm[3] + grow
+    margin_x = min(v[0] for v in plate) - capm[0]
+    margin_y = min(v[1] for v in plate) - capm[1]
+    size = plate[0][2] - plate[0][0]
+    count_x = int((x1 - x0 - 2 * margin_x - size) / VIA3_PITCH + 1e-6) + 1
+    count_y = int((y1 - y0 - 2 * margin_y - size) / VIA3_PITCH + 1e-6) + 1
+    for i in range(count_x):
+        for j in range(count_y):
+            x, y = x0 + margin_x + i * VIA3_PITCH, y0 + margin_y + j * VIA3_PITCH
+            box(stretched, VIA3, x, y, x + size, y + size)
+    column_x = column[0][0] + grow
+    margin_y = min(v[1] for v in column) - capm[1]
+    count_y = int((y1 - y0 - 2 * margin_y - size) / VIA3_PITCH + 1e-6) + 1
+    for j in range(count_y):
+        y = y0 + margin_y + j * VIA3_PITCH
+        box(stretched, VIA3, column_x, y, column_x + size, y + size)
+    return stretched
 
 
 class Template:
@@ -213,9 +265,10 @@ def tap_strip(cell, x0, x1, y0, kind):
 # Row elements
 # ------------------------------------------------------------------------------
 class Mos:
-    def __init__(self, size, drain, gate, source, body, flip=False, step=PIN_STEP):
+    def __init__(self, size, drain, gate, source, body, flip=False, step=PIN_STEP, series=None):
         model, width, length, fingers = SIZE[size]
         self.step = step
+        self.series = size in SERIES if series is None else series
         self.key = ("mos", model, snap(width / fingers), length, fingers)
         self.nets = {"D": drain, "G": gate, "S": source}
         self.body, self.flip, self.pmos = body, flip, model.startswith("p")
@@ -240,9 +293,11 @@ class Mos:
         box(cell, MET1, self.gx - 0.15, yg - 0.17, self.gx + 0.15, top[3], frame)
         via1(cell, self.gx, yg, frame)
 
-        # sources on metal 2, drains on metal 1
-        sources = tpl.strips[0::2]
-        drains = tpl.strips[1::2]
+        # sources on metal 2, drains on metal 1; a stack's inner strips stay bare
+        if self.series:
+            sources, drains = tpl.strips[-1:], tpl.strips[:1]
+        else:
+            sources, drains = tpl.strips[0::2], tpl.strips[1::2]
         for strip in sources:
             centre = (strip[0] + strip[2]) / 2
             box(cell, MET1, strip[0], ys, strip[2], strip[1], frame)
@@ -394,7 +449,7 @@ class ScBlock:
     def columns(self):
         a, b = ("ga", "OUTN") if self.side == "a" else ("gb", "OUTP")
         n = lambda name: f"{self.side}_{name}"
-        p_switch = lambda d, g, s: Mos("switch_p", d, g, s, "VDD", step=SC_STEP)
+        p_switch = lambda d, g, s: Mos("sc_switch_p", d, g, s, "VDD", step=SC_STEP)
         n_switch = lambda d, g, s: Mos("switch_n", d, g, s, "VSS", step=SC_STEP)
         gate = {"PH1": n("ph1b"), "PH2": n("ph2b")}
         columns = [(Tie("VDD"), Tie("VSS")),
@@ -406,7 +461,8 @@ class ScBlock:
             columns.append((p_switch(drain, gate[phase], source), n_switch(drain, phase, source)))
         columns.append((p_switch("VDD", "VDD", "VDD"), n_switch("VSS", "VSS", "VSS")))
         for phase in ("PH1", "PH2"):
-            columns.append((p_switch(gate[phase], phase, "VDD"), n_switch(gate[phase], phase, "VSS")))
+            columns.append((Mos("switch_p", gate[phase], phase, "VDD", "VDD", step=SC_STEP),
+                            n_switch(gate[phase], phase, "VSS")))
         caps = [Mim("sc", n("n1"), n("mid")), Mim("sc", n("mid"), n("n4")),
                 Mim("sc", n("p"), n("q3")), Mim("sc", n("p"), n("q4"))]
         order = ["VDD", n("ph1b"), n("ph2b"), a, n("n1"), n("mid"), n("n4"), n("p"),
@@ -529,8 +585,11 @@ def sink_units():
     gates = {"VSS": "VSS", "cmx": "vcmfb", "fa": "vcmfb", "fb": "vcmfb", "dumpx": "cmdump"}
     size = {"cmx": "cm_diode", "dumpx": "cm_diode"}
     half = len(order) // 2
+
+    # dummies have their fingers in parallel, so that every terminal is VSS and LVS drops them
     devices = [Tie("VSS")]
-    devices += [Mos(size.get(d, "sink"), d, gates[d], "VSS", "VSS", flip=k < half)
+    devices += [Mos(size.get(d, "sink"), d, gates[d], "VSS", "VSS", flip=k < half,
+                    series=d != "VSS")
                 for k, d in enumerate(order)]
     devices.append(Tie("VSS"))
     return devices
