@@ -23,6 +23,11 @@ noise: preamplifier input noise at 9.5 kHz and in the ECG band
 .csparam f_high   = 150
 .csparam f_spot   = 9.5k
 
+* The contributor shares name the schematic's instances, which an extracted
+* stage renumbers, so they run only with --schematic --at shares=1
+.param shares     = 0
+.csparam shares   = {shares}
+
 * rshunt gives the SC resistors' floating middle nodes a DC path. At 1e16 ohm it
 * carries under 0.1 fA. With gmin at 1e-15 the slow corner finds no operating
 * point; 1e-14 and 1e-13 give the same figures there within 0.1%.
@@ -184,6 +189,7 @@ set amp_spot = "$&amp_spot"
 * Shares of the output noise power, by device group of the two stages. The
 * groups follow the cells' instance names and must be edited with them. The
 * listed share shows that no device outside the list is large.
+if shares > 0
 let total_power = onoise_spectrum[1]^2
 let share = vector(24)
 let share[0] = (onoise.m.xstage1.xptail0.msky130_fd_pr__pfet_01v8_lvt[1]^2 + onoise.m.xstage1.xptail1.msky130_fd_pr__pfet_01v8_lvt[1]^2
@@ -277,6 +283,7 @@ while rank <= 5
   echo "contributor_nv_$&rank = $&share_nv"
   let work[best] = -1
   let rank = rank + 1
+end
 end
 
 * ------------------------------------------------------------------------------
