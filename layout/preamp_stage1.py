@@ -472,6 +472,8 @@ class ScBlock:
     def build(self, templates):
         side = self.side
         columns, caps, order, ends = self.columns()
+        local = f"{side}_mid"
+        order.remove(local)
         upper, lower, top = (gdstk.Cell(f"sc_{side}_{part}") for part in ("pmos", "nmos", "caps"))
         self.cells = [upper, lower, top]
         block = gdstk.Cell(f"sc_resistor_{side}")
@@ -525,11 +527,24 @@ class ScBlock:
             x += right - left
         y_caps = y_upper + p_tap + 0.9 + 1.5 + PIN_G
         block.add(gdstk.Reference(top, (0, y_caps)))
+        span = {}
         for px, py, net, _ in cap_pins:
             py += y_caps
+            if net == local:
+                continue
             box(block, MET4, px - 0.2, track_y[net], px + 0.2, py)
             square(block, MET4, px, track_y[net], 0.44)
             square(block, VIA3, px, track_y[net], 0.2)
+            span.setdefault(net, []).append(px)
+
+        # C1 meets C2 on metal 4 beside the caps, because a track for it would
+        # add its wiring to the series pair and move Req
+        joint = [(px, py + y_caps) for px, py, net, _ in cap_pins if net == local]
+        low = min(py for _, py in joint)
+        for px, py in joint:
+            box(block, MET4, px - 0.2, low - 0.2, px + 0.2, py)
+        box(block, MET4, min(px for px, _ in joint) - 0.2, low - 0.2,
+            max(px for px, _ in joint) + 0.2, low + 0.2)
 
         # switch pins to the tracks
         for pins, shift, sign in ((p_pins, y_upper, 1), (n_pins, 0.0, -1)):
@@ -538,6 +553,7 @@ class ScBlock:
                 box(block, MET2, px - 0.15, track_y[net], px + 0.15, py)
                 square(block, MET2, px, track_y[net], 0.44)
                 square(block, VIA2, px, track_y[net], 0.2)
+                span.setdefault(net, []).append(px)
 
         # tracks, and exits down the side for the nets that leave the block
         bottom = -(n_tap + 0.6 + 1.0)
@@ -549,9 +565,11 @@ class ScBlock:
             square(block, MET2, ex, track_y[net], 0.44)
             square(block, VIA2, ex, track_y[net], 0.2)
             self.exits.append((ex, bottom - PIN_G, net))
-        for net in order:
-            reach = width + 1.2 + (len(leaving) - 1) * 1.0 if net in leaving else width
-            box(block, MET3, -0.6, track_y[net] - TRACK_WIDTH / 2, reach + 0.4,
+            span.setdefault(net, []).append(ex)
+
+        # each track runs only between its own pins
+        for net, xs in span.items():
+            box(block, MET3, min(xs) - 0.4, track_y[net] - TRACK_WIDTH / 2, max(xs) + 0.4,
                 track_y[net] + TRACK_WIDTH / 2)
         self.block, self.bottom = block, bottom
         (self.x0, _), (self.x1, _) = block.bounding_box()
