@@ -132,14 +132,15 @@ named, unless a note says otherwise.
    In the first drawn stage the SC devices were routed through the main
    channel, and the middle nodes carried 18 to 31 fF of extracted
    capacitance against 9.5 fF units. The injection bench read 593.8 mV at
-   fast and 70 C on the extracted stage. Each SC resistor is now a compact
-   block whose middle nodes never leave it, which brings them to 11 to
-   26 fF and the shift to 276.8 mV, and the highpass bench reads 1.07 Hz
-   for stage 1 at tt against 0.60 Hz on the schematic. Magic extracts 3 to
-   4 fF between the plates of every 2 um unit besides the device, so the
-   cell moves much more charge per cycle than on the schematic. Both rows
-   stay open on the extracted stage. The fix needs larger SC units with Cf
-   and Cin grown to keep the corner, or Req sized on the extracted netlist.
+   fast and 70 C and the highpass bench 1.07 Hz for stage 1 at tt, both on
+   the extracted stage of the earlier sizing. Each SC resistor is now a
+   compact block whose middle nodes never leave it, C1 and C2 meet on metal
+   4 beside the capacitors, and each track runs only between its own pins,
+   which brings the nodes to 2.7 to 20.7 fF. The highpass bench reads
+   0.959 Hz at tt on the extracted resized stage, against the 1 Hz limit.
+   Magic also extracts 3 to 4 fF between the plates of every 2 um unit
+   besides the device. Larger SC units with Cf and Cin grown would restore
+   the margin.
 
 4. Preamplifier stages
 ----------------------
@@ -296,6 +297,18 @@ named, unless a note says otherwise.
    32 um2 loads it is 13.4 uV at tt (resp_noise bench), against the
    10.5 uV that 0.1 ohm makes at the I output.
 
+5.5 Baseband corner raised to 100 Hz
+   With the 30 Hz corner the I output ended PRECHARGE 1.5 mV short of its
+   settled baseline and approached it with a 5.5 ms time constant, and it
+   then crept by about 1 uV/ms (chain bench at tt, 95 ms exploratory run,
+   schematic). Against a 96 uV step this needed windows far apart and a
+   run over 100 ms. Each follower's tail is now six 10 nA units in series
+   (1.7 nA), which puts the corner near 100 Hz, and the PRECHARGE boost is
+   about twelve times. The follower dropped 28 devices a side. The reading
+   of the changed design found both loop crossovers with 77 degrees of
+   margin or more at slow and a release step of 0.07 to 0.5 mV, which
+   settles within a few milliseconds.
+
 6. Simulation cost
 ------------------
 
@@ -316,10 +329,32 @@ named, unless a note says otherwise.
    would put the chain run near 75 minutes.
 
 6.3 Startup operating point at slow
-   With the supplies at zero the operating point at slow does not converge
-   (gmin and source stepping fail), and a run with uic stops at its first
-   time point. Ramping IBIAS with the supply does not help. The cause is not
-   found.
+   With the supplies at zero the operating point at slow did not converge
+   (gmin and source stepping failed), and a run with uic stopped at its
+   first time point. The cause was the stage-1 cascode bias diode in a
+   failing model bin (note 4.10). With the diode resized the startup bench
+   at slow runs from zero supply and prints a settle time of 39.9 ms
+   (schematic with the extracted first stage).
+
+6.4 Cost of a carrier edge
+   With the carrier off a whole-chain run took about 970 time points and
+   11 CPU-seconds per millisecond at tt, and with the carrier on about
+   1640 time points and near 40 CPU-seconds per millisecond on a loaded
+   machine (scratch runs of the chain deck, 12 and 14 ms). Every carrier
+   period holds four edges (PHC with PHI, and PHQ a quarter period later),
+   and each stage settles after each edge, so the count is set by the
+   circuit's own dynamics. The single-device carrier mirrors cut the
+   circuit from 582 to about 430 MOSFETs and the per-point cost by 28 %.
+   The chain and testmode runs still cost tens of CPU-minutes a corner,
+   and the whole CI run is over its budget (README, section 3).
+
+6.5 A second sequencer in one run
+   ngspice's d_cosim with Icarus loads the sequencer once per process. A
+   second instance in the same run reports mismatched input and output
+   counts (7/0, 8/0), and after reset a second transient does not restart
+   it (SETTLE never falls). The chain's twin core therefore takes its
+   control nets from the first rig's drivers instead of a sequencer of its
+   own.
 
 7. Whole chain
 --------------
@@ -339,4 +374,67 @@ named, unless a note says otherwise.
    and recover through their pseudo-resistors, and the output common mode
    still moves at 60 ms at tt (0.52 V against 0.9 V). The startup bench
    prints no settle time when an output still drifts over its last 10 ms.
-   The attenuated nodes should be cleared during SETTLE.
+   SETTLE now ties each attenuated node to its undivided node through a
+   transmission gate, and the startup bench prints a settle time at slow.
+
+7.3 Respiration step measured against a twin
+   A 95 ms chain run and its copy without the step at tt gave the true
+   step response as their difference, 95.9 uV settled. A single-run fit of
+   offset, exponential drift, a ramped first-order step and the ECG's
+   sine and cosine (first at two harmonics, then four and six, with and
+   without a linear term, windows from 20 to 95 ms) gave 42 to 3213 uV
+   depending on the window and terms, because the ECG feedthrough at the
+   I output is not sinusoidal (82 uV with the 4 mV ECG) and the baseline
+   drifts. The chain bench now runs two analog cores on the same sequencer
+   outputs, and only the first sees the step, which comes at 10 ms while
+   PRECHARGE holds the baseband fast. The difference of their I outputs is
+   averaged over the two halves of the window from 17 to 40 ms, and the
+   bench prints both halves' disagreement (step_drift_uv). A 12 ms run of
+   the pair at tt gave 95 uV between the two cores, which confirms that
+   the twin follows the first rig's sequencer.
+
+7.4 SHUNT period
+   SHUNT toggled every 64 PH1 cycles, so the testmode run needed 95 ms.
+   With the 100 Hz baseband, 16 cycles are about ten time constants, and
+   SHUNT now toggles every 16 cycles. The testmode bench averages the I
+   output over the 6 ms before SHUNT closes and from 8 to 14 ms after it,
+   and runs 40 ms. At slow it reads -13.9 % against the prediction
+   (schematic with the extracted first stage), close to the -15 % limit.
+   The test-mode step is about 4.7 mV at the I output, so the settling
+   after PRECHARGE (tens of microvolts) does not matter there.
+
+
+8. First stage layout
+---------------------
+
+8.1 Arrangement
+   layout/preamp_stage1.py places the kit's Magic device generators and
+   draws the placement, matching and wiring itself. The PMOS row lies above
+   a channel of horizontal metal-3 tracks and the NMOS row below it, and
+   side a (ga, OUTN) mirrors side b about the vertical axis. The input pair
+   is a one-dimensional common centroid ABBAABBA with a dummy at each end,
+   the sinks are interdigitated with dummies, Cin and Cf are per-side unit
+   arrays with Cf at the centre and a dummy ring, and the SC resistors are
+   mirrored blocks. ga and gb each carry 0.244 um2 of N and 0.267 um2 of P
+   diffusion, as the schematic does with its 0.5 um SC PMOS switches.
+
+8.2 Gate-node coupling
+   The first extraction put 145 fF between ga and OUTN, which adds to Cf,
+   because the metal-5 strips of both nets ran side by side across every
+   array row. The gain read 19.34 dB against 19.96 dB on the schematic
+   (stage1_gain bench, tt). The strips now stop at their last unit, a VSS
+   strip lies between gate and output strips, and the coupling is 56.5 fF,
+   the share inside the Cf unit itself.
+
+8.3 Checks met on the way
+   Magic's capm.11 needs 1.34 um from a MIM to unrelated metal 3, so MIMs
+   in a row keep a 1.2 um margin. Metal-5 strips that ended at their via4
+   failed m5.3 and start 1 um before it. Input-pair fingers of 20 um put
+   the far diffusion 20 um from a tap (110 LU.3 errors), so the pair is 20
+   fingers of 10 um. The generator stops at 30 um MIMs and netgen does not
+   add parallel MIM sizes, so each 60 um load capacitor is one stretched
+   unit.
+
+8.4 Noise contributors on the extracted stage
+   Extraction renumbers devices, so the noise bench's contributor table
+   runs only on the schematic (--schematic --at shares=1).

@@ -237,3 +237,49 @@ the bench or run that now covers each one.
        string of four 0.6 by 16 um devices, and tools/bins.py checks every
        device's bin.
      - injection bench at slow; tools/bins.py
+
+5. Review of the changed architecture
+-------------------------------------
+
+The changed parts (single-device carrier mirrors, the stage-2 output stage,
+the 100 Hz baseband, the shorter SHUNT period, the SETTLE gates of the ECG
+low-pass and the resized first stage) were read against DEVLA
+specification alone, with small runs of each cell at the three corners.
+The review found no fault that blocks a row. It read the SHUNT period at
+32 cycles, before it became 16. The table gives what it showed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 30 26
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - 16
+     - Stage 2's closed-loop bandwidth is 24.2, 28.1 and 32.9 kHz at slow,
+       tt and fast (-14 % and +17 %), set by the MIM Miller capacitor's
+       corner and the pair's gm. Single-pole settling of the square moves
+       the respiration gain by about -0.4 and +0.35 dB.
+     - minor
+     - Not fixed. The spread is listed open, and the model is to take the
+       stage-2 bandwidth per corner.
+     - loops bench; chain at every corner
+   * - 17
+     - PRECHARGE stays asserted for 7 PH1 cycles after the code is
+       applied, not 8, because its count starts on the edge that applies
+       the code.
+     - minor
+     - Not fixed. The follower lands within 1.7 ms, so 7 cycles are
+       enough. Listed open.
+     - chain and startup benches; the logic bench is not built
+
+Cases worked through without a fault: carrier headroom of every unit and
+cascode at the three corners (smallest margin 71 mV), the self-biased PMOS
+reference loop (82 degrees or more), stage-2 stability and swing at slow
+with the full carrier and the ECG, the baseband precharge and release,
+the sequencer's reset, settle, test entry and exit and reset while
+running, and the stage-1 headroom at ss and ff. The carrier mismatch, the
+I output ripple and ECG feedthrough, the ECG low-pass start-up and the
+SC resistor with 0.5 um switches were not run by the review.

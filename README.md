@@ -7,17 +7,20 @@ carrier current of up to 1.5 uA. A two-stage capacitive-feedback
 preamplifier, biased by four-capacitor switched-capacitor resistors, gains
 both by 40 dB. The ECG path low-passes the preamplifier output at 150 Hz, and
 the respiration path demodulates it with passive I and Q switches and
-low-passes each product at 30 Hz, so that a breathing change of 0.1 to 1 ohm
+low-passes each product at 100 Hz, so that a breathing change of 0.1 to 1 ohm
 on the 4.5 kohm electrode baseline appears at the I output with about 37 dB of
 gain. A test pin places an on-chip resistor across the inputs, and a
-SystemVerilog sequencer steps it, so that a tester can check the respiration
-gain without electrodes.
+SystemVerilog sequencer steps it every 16 PH1 cycles, so that a tester can
+check the respiration gain without electrodes. The first stage, with its SC
+resistors and input capacitors, is drawn by `layout/preamp_stage1.py` and
+checked in Magic and netgen.
 
 ## 1. Block diagram
 
 ```
  RA,LA --+--> preamp_stage1 --> preamp_stage2 --+--> ecg_lpf ----------------------> ECGP/N
-         |    x10, SC bias      x10, 28 kHz     +--> demodulator(PHI) --> baseband_lpf --> IOUTP/N
+         |    x10, SC bias      x10, 28 kHz,    +--> demodulator(PHI) --> baseband_lpf --> IOUTP/N
+         |    drawn             two-stage OTA   |                         100 Hz
          |                                      +--> demodulator(PHQ) --> baseband_lpf --> QOUTP/N
          +<-- carrier_source (4-bit P and N mirrors, PHC bridge)
          +<-- test_network (res_high_po, shunt) <-- sequencer (rtl/sequencer.sv, clocked by PH1)
@@ -25,9 +28,10 @@ gain without electrodes.
 ```
 
 Each analog block is one hand-written SPICE subcircuit in `spice/`. The top
-cell `spice/devla.spice` connects them, runs the sequencer as its RTL in
-Icarus through d_cosim, and keeps the estimated wire loads in subcircuits of
-their own.
+cell `spice/devla.spice` holds the analog core (`devla_core`, every block
+and the estimated wire loads of the blocks not drawn) and runs the
+sequencer as its RTL in Icarus through d_cosim. The drawn first stage
+enters every bench as its extracted netlist.
 
 ## 2. Results
 
