@@ -10,6 +10,10 @@ chain: whole DEVLA circuit, full code, ECG and a 1 ohm step against a twin
 .param supply_start = 1
 .param test_mode    = 0
 .param t_reset      = 110u
+* The carrier and demodulation phases start 76 carrier periods (8.0 ms) in,
+* one PH1 cycle before the code is applied. Until then the code is 0 and
+* nothing is carried, and each phase edge costs about 20 time points.
+.param t_phases     = {76/9.5k}
 .include $ROOT/benches/whole_chain.spice
 .include $ROOT/benches/body_model.spice
 
@@ -17,8 +21,10 @@ chain: whole DEVLA circuit, full code, ECG and a 1 ohm step against a twin
 .param fecg     = 20
 .param trelease = 8.01m
 .param tstep    = 10m
+.param ecg_from = 12m
 .param fit_from = 17m
-.param tstop    = 40m
+.param tstop    = 32.5m
+.csparam ecg_from = {ecg_from}
 .csparam fit_from = {fit_from}
 .csparam tstop    = {tstop}
 
@@ -70,7 +76,6 @@ cprobeo2 pof   0    159n
 
 .control
 set num_threads=1
-option reltol=1e-4 chgtol=1e-12
 save v(half) v(ra) v(la) v(xa.phi) v(pif) v(pof) v(ecgp) v(ecgn) v(ioutp) v(ioutn) v(ioutpr) v(ioutnr) i(vdd)
 tran 20u $&tstop
 
@@ -114,9 +119,10 @@ echo "step_in_uv = $&step_in_uv"
 * ------------------------------------------------------------------------------
 * ECG sine fit and the plot's waveforms
 * ------------------------------------------------------------------------------
-* tools/sine_gain.py fits the 20 Hz sine from fit_from to the end.
+* tools/sine_gain.py fits the 20 Hz sine from ecg_from to the end, 0.4 of a
+* period that starts 3 ms after the code is applied.
 let f_sine_hz   = 20
-let fit_from_ms = fit_from * 1e3
+let fit_from_ms = ecg_from * 1e3
 echo "f_sine_hz = $&f_sine_hz"
 echo "fit_from_ms = $&fit_from_ms"
 linearize v(pif) v(pof) v(ecgp) v(ecgn) v(ioutp) v(ioutn)

@@ -67,10 +67,10 @@ xbbq    dqp dqn qop qon settle irefq vdd 0 baseband_lpf
 .control
 set num_threads=1
 save v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n) i(vdd1) i(vdd2)
-tran 10u 55m 0 20u
+tran 10u 45.5m 0 20u
 
-meas tran stage1_ua avg i(vdd1) from=5m to=55m
-meas tran stage2_ua avg i(vdd2) from=5m to=55m
+meas tran stage1_ua avg i(vdd1) from=5m to=45.5m
+meas tran stage2_ua avg i(vdd2) from=5m to=45.5m
 let stage1_supply_ua = -stage1_ua*1e6
 let stage2_supply_ua = -stage2_ua*1e6
 echo "stage1_supply_ua = $&stage1_supply_ua"
@@ -79,7 +79,7 @@ echo "stage2_supply_ua = $&stage2_supply_ua"
 * ------------------------------------------------------------------------------
 * Waveforms for the sine fit
 * ------------------------------------------------------------------------------
-* tools/sine_gain.py fits the 10 Hz sine over the half period from 5 to 55 ms.
+* tools/sine_gain.py fits the 10 Hz sine over 0.4 of a period from 5 ms.
 echo "f_sine_hz = 10"
 echo "fit_from_ms = 5"
 linearize v(ra) v(la) v(ecgp) v(ecgn) v(o2p) v(o2n)

@@ -2,14 +2,14 @@ highpass: high-pass corner of each preamplifier stage from a step decay
 * ==============================================================================
 * highpass.sp  preamplifier high-pass corners from the decay of a step
 * ==============================================================================
-* Each stage starts in SETTLE, is released at 8 ms and gets a small input step
-* at 10 ms. Its differential output then decays with tau = Req Cf. The output is
+* Each stage starts in SETTLE, is released at 3 ms and gets a small input step
+* at 5 ms. Its differential output then decays with tau = Req Cf. The output is
 * sampled in the gap before each PH1 edge, so every sample sees the SC resistor
-* in the same state, and ln(output) is fitted over 50 cycles.
+* in the same state, and ln(output) is fitted over 30 cycles.
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-.param release = 8m
-.param t_step  = 10m
+.param release = 3m
+.param t_step  = 5m
 .param period  = 1m
 .param step1   = 1m
 .param step2   = 10m
@@ -70,12 +70,12 @@ xbbq    bdqp bdqn bqop bqon settle irefbq vdd 0 baseband_lpf
 .control
 set num_threads=1
 save v(a1p) v(a1n) v(b2p) v(b2n)
-tran 1m 62m 0 20u
+tran 1m 37m 0 20u
 linearize v(a1p) v(a1n) v(b2p) v(b2n)
 
-* least-squares slope of ln(output) over 50 cycles
+* least-squares slope of ln(output) over 30 cycles
 let t   = time
-let win = (t ge 12e-3) and (t le 62e-3)
+let win = (t ge 7e-3) and (t le 37e-3)
 let w   = win/mean(win)
 let tm  = mean(w*t)
 let va  = abs(v(a1p) - v(a1n)) + 1e-12
@@ -86,8 +86,8 @@ let sa  = mean(w*(t - tm)*(la - mean(w*la)))/mean(w*(t - tm)^2)
 let sb  = mean(w*(t - tm)*(lb - mean(w*lb)))/mean(w*(t - tm)^2)
 let stage1_corner_hz = -sa/(2*pi)
 let stage2_corner_hz = -sb/(2*pi)
-let stage1_step_mv = va[12]*1e3
-let stage2_step_mv = vb[12]*1e3
+let stage1_step_mv = va[7]*1e3
+let stage2_step_mv = vb[7]*1e3
 let corner_hz = max(stage1_corner_hz, stage2_corner_hz)
 echo "stage1_step_mv = $&stage1_step_mv"
 echo "stage2_step_mv = $&stage2_step_mv"

@@ -9,9 +9,13 @@ testmode: whole DEVLA circuit in test mode, shunt step at the I output
 .param supply_start = 1
 .param test_mode    = 1
 .param t_reset      = 110u
+* Test entry restarts SETTLE, so the code comes near 12 ms. The carrier and
+* demodulation phases start 104 carrier periods (10.9 ms) in, and each edge
+* before that would cost about 20 time points with nothing carried.
+.param t_phases     = {104/9.5k}
 .include $ROOT/benches/whole_chain.spice
 
-.param tstop = 40m
+.param tstop = 39.5m
 .csparam tstop = {tstop}
 
 vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
@@ -36,7 +40,6 @@ isb     psb     pnb     1u
 
 .control
 set num_threads=1
-option reltol=1e-4 chgtol=1e-12
 save v(half) v(ra) v(la) v(xa.phi) v(ioutp) v(ioutn) v(xa.xdut.shunt) v(pna) v(pnb) v(psa) v(psb) v(vcm)
 tran 20u $&tstop
 
@@ -56,12 +59,12 @@ let predicted    = 1.5u * delta_ohm * 10^(37 / 20)
 * ------------------------------------------------------------------------------
 * I output step
 * ------------------------------------------------------------------------------
-* SHUNT closes 16 PH1 cycles after the code is applied, near 26 ms, and the
-* 100 Hz baseband settles within 8 ms of it.
+* SHUNT closes 16 PH1 cycles after the code is applied, near 28 ms, and the
+* 100 Hz baseband settles within 7 ms of it.
 meas tran t_close when v(xa.xdut.shunt)=v(half) rise=1
-let t_open_from   = t_close - 6m
-let t_closed_from = t_close + 8m
-let t_closed_to   = t_close + 14m
+let t_open_from   = t_close - 4m
+let t_closed_from = t_close + 7m
+let t_closed_to   = t_close + 11m
 let vi = v(ioutp) - v(ioutn)
 meas tran i_open   avg vi from=$&t_open_from   to=$&t_close
 meas tran i_closed avg vi from=$&t_closed_from to=$&t_closed_to

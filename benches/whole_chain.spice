@@ -2,8 +2,9 @@
 * whole_chain.spice  phases and a DEVLA rig for whole-chain benches
 * ==============================================================================
 * The including deck sets supply_start (1, or 0 for a ramp from zero),
-* test_mode (0 or 1) and t_reset, the release of RST_N, and places one or
-* more chain_rig instances.
+* test_mode (0 or 1), t_reset, the release of RST_N, and t_phases, the start
+* of the carrier and demodulation phases, and places one or more chain_rig
+* instances.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
@@ -13,9 +14,9 @@
 * ------------------------------------------------------------------------------
 * Phase and control sources
 * ------------------------------------------------------------------------------
-vphc    phcin   0  pulse({vdd} 0 0 5n 5n {tcar/2-5n} {tcar})
-vphi    phiin   0  pulse({vdd} 0 0 5n 5n {tcar/2-5n} {tcar})
-vphq    phqin   0  pulse({vdd} 0 {tcar/4} 5n 5n {tcar/2-5n} {tcar})
+vphc    phcin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
+vphi    phiin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
+vphq    phqin   0  pulse({vdd} 0 {t_phases+tcar/4} 5n 5n {tcar/2-5n} {tcar})
 vph1    ph1in   0  pulse({vdd} 0 10u 5n 5n 480u 1m)
 vph2    ph2in   0  pulse({vdd} 0 510u 5n 5n 480u 1m)
 vrst    rstin   0  pwl(0 {vdd*supply_start} 100u {vdd} {t_reset} {vdd} {t_reset+10n} 0)

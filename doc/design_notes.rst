@@ -314,19 +314,17 @@ named, unless a note says otherwise.
 
 6.1 Time points at the carrier edges
    The whole chain first took about 9.5 minutes per 20 ms at tt, with
-   about 90 time points at each PHC and PHQ edge, set by the charge
-   tolerance. chgtol at 1 pC cuts that by three. The chain and testmode
-   runs were also shortened by placing the two step windows one ECG period
-   apart, so that the ECG feedthrough cancels without 50 ms windows.
+   about 90 time points at each PHC and PHQ edge. A charge tolerance of
+   1 pC cut that by three, and the chain, testmode and startup decks ran
+   with it until the loose tolerance was dropped (note 6.6).
 
 6.2 Slow corner with the loose charge tolerance
-   At slow the chain run stops at a PHQ edge near 11.2 ms and the testmode
-   run at a carrier edge near 22.3 ms (timestep too small, cause
-   unrecorded) with chgtol at 1 pC. Gear integration, the sparse solver,
-   itl4 at 100 and gmin at 1e-11 all stop at the same place. The default
-   chgtol and 0.3 pC both pass the first 16 ms, at 3.5 and 1.7 times the
-   time points. The tighter tolerance is not adopted yet, because it
-   would put the chain run near 75 minutes.
+   At slow the chain run stopped at a PHQ edge near 11.2 ms and the
+   testmode run at a carrier edge near 22.3 ms (timestep too small) with
+   chgtol at 1 pC. Gear integration, the sparse solver, itl4 at 100 and
+   gmin at 1e-11 all stopped at the same place, while the default chgtol
+   and 0.3 pC both passed the first 16 ms. The cause was not isolated.
+   The whole-chain decks now run at ngspice's default tolerances.
 
 6.3 Startup operating point at slow
    With the supplies at zero the operating point at slow did not converge
@@ -355,6 +353,53 @@ named, unless a note says otherwise.
    it (SETTLE never falls). The chain's twin core therefore takes its
    control nets from the first rig's drivers instead of a sequencer of its
    own.
+
+6.6 Tolerances of the whole-chain runs
+   A 14 ms twin-core chain run at tt (step windows 12 to 14 ms) gave the
+   same step with the 1 pC charge tolerance and reltol 1e-4 as with
+   ngspice's defaults (reltol 1e-3, chgtol 1e-14): 36.4339 and
+   36.4349 dB, 99.507 and 99.517 uV (schematic with the extracted first
+   stage). The default run took 1.34 times the CPU time. The chain,
+   testmode and startup decks now set no tolerance of their own. A run at
+   reltol 1e-6 is still to be made (section 10).
+
+6.7 Edges and breakpoints
+   A 6 ms run of the ecg bench at tt took about 1100 time points per
+   millisecond, evenly spread, with the demodulator phases switching or
+   held. Every source edge is a breakpoint, after which the step restarts
+   near 0.3 ns and doubles to about 10 us before the next edge, so each
+   edge costs about 20 time points whether or not the circuit moves. With
+   PHC, PHI and PHQ that is four edges per carrier period, 38 per
+   millisecond, and PH1 and PH2 add four. The table gives the 6 ms runs
+   (loaded machine, so the times compare only with each other).
+
+   ===============================================  ===========  ==========  ========
+   Demodulator phase drive                          time points  iterations  CPU (s)
+   ===============================================  ===========  ==========  ========
+   pulse sources, 3 ns edges, kit inverters         6607         23190       172
+   pulse sources, 3 ns edges, no inverters          6454         20815       170
+   pulse sources, 100 ns edges, no inverters        8033         24774       173
+   held, pulse breakpoints left in                  5572         12494       135
+   tanh-shaped sources with no breakpoints          5598         144257      510
+   ===============================================  ===========  ==========  ========
+
+   Smooth sources remove the breakpoints but not the edges, and the
+   Newton iterations at each edge cost three times as much. The cost is
+   therefore set by the count of edges and the device count. The chain
+   and testmode decks start the carrier and demodulation phases one PH1
+   cycle before the code is applied (8.0 ms and 10.9 ms), because before
+   that the code is 0 and nothing is carried. The startup deck runs every
+   phase from power-up.
+
+6.8 Shorter windows
+   The block benches fit their sines over 0.4 of a period with an offset
+   and a slope (tools/sine_gain.py) instead of a whole period, and the
+   highpass bench fits 30 PH1 cycles instead of 50. At tt the ecg bench
+   read 39.846 dB against 39.804 dB over half a period, and the highpass
+   bench 0.9563 Hz against 0.9589 Hz (schematic with the extracted first
+   stage). In stage2_loaded the fit window holds 20 whole PH1 cycles, and
+   with a 20 us step limit the resampled chopped ripple moved the gain by
+   0.035 dB (20.018 against 19.983 dB), so that deck keeps a 5 us limit.
 
 7. Whole chain
 --------------
@@ -388,18 +433,20 @@ named, unless a note says otherwise.
    drifts. The chain bench now runs two analog cores on the same sequencer
    outputs, and only the first sees the step, which comes at 10 ms while
    PRECHARGE holds the baseband fast. The difference of their I outputs is
-   averaged over the two halves of the window from 17 to 40 ms, and the
-   bench prints both halves' disagreement (step_drift_uv). A 12 ms run of
+   averaged over the two halves of the window from 17 to 32.5 ms, and the
+   bench prints both halves' disagreement (step_drift_uv). The ECG gain is
+   fitted from 12 ms, 3 ms after the code is applied, over 0.41 of a
+   period. A 12 ms run of
    the pair at tt gave 95 uV between the two cores, which confirms that
    the twin follows the first rig's sequencer.
 
 7.4 SHUNT period
    SHUNT toggled every 64 PH1 cycles, so the testmode run needed 95 ms.
    With the 100 Hz baseband, 16 cycles are about ten time constants, and
-   SHUNT now toggles every 16 cycles. The testmode bench averages the I
-   output over the 6 ms before SHUNT closes and from 8 to 14 ms after it,
-   and runs 40 ms. At slow it reads -13.9 % against the prediction
-   (schematic with the extracted first stage), close to the -15 % limit.
+   SHUNT now toggles every 16 cycles. Test entry restarts SETTLE, so the
+   code comes at 12 ms and SHUNT first closes at 28 ms. The testmode bench
+   averages the I output over the 4 ms before SHUNT closes and from 7 to
+   11 ms after it, and runs 39.5 ms.
    The test-mode step is about 4.7 mV at the I output, so the settling
    after PRECHARGE (tens of microvolts) does not matter there.
 
