@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all layout layout_plot check chain blocks pytest sizing clean
+.PHONY: all layout layout_plot check chain blocks crossings crossing_runs pytest sizing clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -66,6 +66,34 @@ BLOCKS := sc_resistor resp_noise filters_ecg filters_baseband testnet_check
 
 blocks: all
 	@for bench in $(BLOCKS); do $(SIGNOFF) sim signoff/devla.toml $$bench --corner tt || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Crossing corners: each block's shortest bench, outside CI
+# ------------------------------------------------------------------------------
+# Every run is repeated on each call, and a run that fails is left for the
+# table to report. Each run takes one core (the carrier's mismatch samples
+# included), so make -j2 crossings runs two at a time.
+CROSS_CONFIG  := benches/crossings.toml
+CROSS_CORNERS := slow_cold_typ fast_hot_low fast_rc_high slow_rc_low
+CROSS_BENCHES := stage2_loaded filters_baseband filters_ecg noise sc_resistor \
+                 carrier loops testnet_check stage1_gain
+CROSS_OUT     ?= build/crossings
+CROSS_RUNS    := $(foreach bench,$(CROSS_BENCHES),\
+                   $(foreach corner,$(CROSS_CORNERS),$(CROSS_OUT)/$(bench).$(corner).txt))
+
+crossings: $(CROSS_RUNS)
+	$(PYTHON) tools/crossings_table.py $(CROSS_OUT) --config $(CROSS_CONFIG) \
+	    --limits signoff/devla.limits.toml signoff/devla.toml signoff/preamp_stage1.toml
+
+crossing_runs:
+
+$(CROSS_OUT)/%.txt: $(LAYOUT) build/rtl/sequencer.vvp crossing_runs
+	@mkdir -p $(CROSS_OUT)
+	@bench=$(word 1,$(subst ., ,$*)); corner=$(word 2,$(subst ., ,$*)); \
+	/usr/bin/time -f "cpu_s = %U %S" -o $(CROSS_OUT)/$*.time \
+	    $(SIGNOFF) sim $(CROSS_CONFIG) $$bench -j 1 --corner $$corner --out $(CROSS_OUT)/$* \
+	    > $@.part 2>&1; echo "exit_status = $$?" >> $@.part; \
+	cat $@.part; mv $@.part $@
 
 # ------------------------------------------------------------------------------
 # Sizing tables
