@@ -438,3 +438,161 @@ named, unless a note says otherwise.
 8.4 Noise contributors on the extracted stage
    Extraction renumbers devices, so the noise bench's contributor table
    runs only on the schematic (--schematic --at shares=1).
+
+
+9. Crossing corners
+-------------------
+
+The sign-off corners pair slow transistors with cold, a low supply and high
+passives, and fast transistors with heat, a high supply and low passives.
+Each block's shortest bench was also run once, outside CI, at four
+crossings of the specification's ranges. benches/crossings.toml includes
+signoff/devla.toml, adds these corners and the stage1_gain bench of the
+first stage's own configuration, and lies outside signoff/, so CI never
+runs it. Every corner sets VCM to half the supply and IBIAS to 200 nA, as
+the sign-off corners do. Passives left unnamed take the kit's typical
+models. The crossings are the following.
+
+==============  =======  =====  ======  ==========
+Corner          Process  VDD    Temp    res, cap
+==============  =======  =====  ======  ==========
+slow_cold_typ   ss       1.6 V  0 C     typical
+fast_hot_low    ff       1.6 V  70 C    low
+fast_rc_high    ff       2.0 V  70 C    high
+slow_rc_low     ss       1.6 V  0 C     low
+==============  =======  =====  ======  ==========
+
+``make crossings`` runs each bench below at each corner with ``signoff sim
+benches/crossings.toml BENCH -j 1 --corner CORNER``, one core a run (``make
+-j2 crossings`` runs two at a time), and prints every bench's figures and
+the table below through tools/crossings_table.py. The target is not part of
+``make check``.
+
+9.1 Figures at the crossings
+   The table below was written by tools/crossings_table.py from those runs
+   (configuration benches/crossings.toml). The first stage is extracted from
+   its layout in every run that contains it (stage1_gain, loops and noise),
+   and every other block is its schematic. The carrier, sc_resistor,
+   stage2_loaded, filters_ecg, filters_baseband and testnet_check benches
+   do not contain the first stage. The carrier figures come from the 30
+   fixed-seed mismatch samples that the carrier_imbalance row asks for, the
+   imbalance as mean minus and plus 3 sigma and the others as least and
+   greatest sample. A limit is the row of the DEVLA limits or of the
+   project's own configurations that judges the figure, and signoff sim
+   judged it at each crossing.
+
+   ==============  ================  =====================  =======  ===============  ==============  ===============  ==============  ==============  ========
+   Block           Bench             Figure                 Unit     slow_cold_typ    fast_hot_low    fast_rc_high     slow_rc_low     Limit           Status
+   ==============  ================  =====================  =======  ===============  ==============  ===============  ==============  ==============  ========
+   carrier_source  carrier           imbalance_na           nA       -30.63 to 32.43  -33.8 to 23.53  -33.08 to 25.03  -29.1 to 33.5   -50 to 50       pass
+   carrier_source  carrier           carrier_ua             uA       1.47 to 1.548    1.474 to 1.542  1.477 to 1.546   1.471 to 1.548  none
+   carrier_source  carrier           supply_ua              uA       3.43 to 3.603    3.483 to 3.646  3.539 to 3.715   3.432 to 3.605  none
+   sc_resistor     sc_resistor       charge_per_volt_ff     fF       4.296            3.664           5.034            3.604           none
+   sc_resistor     sc_resistor       req_gohm               Gohm     232.8            272.9           198.7            277.5           none
+   preamp_stage1   stage1_gain       gain_db                dB       19.96            19.94           19.96            19.96           19.5 to 20.5    pass
+   preamp_stage1   stage1_gain       bandwidth_khz          kHz      83.68            52.51           66.82            88.74           none
+   preamp_stage2   stage2_loaded     gain_db                dB       19.96            19.96           19.95            19.96           19.5 to 20.5    pass
+   preamp_stage2   stage2_loaded     stage2_supply_ua       uA       8.063            8.364           8.555            8.063           none
+   stability       loops             signal_pm_deg          deg      77.79            78.02           76.95            78.45           >= 45           pass
+   stability       loops             common_mode_pm_deg     deg      61.12            71.21           61.8             59.56           >= 45           pass
+   stability       loops             stage1_bw_hz           kHz      82.02            61.21           61.42            86.87           none
+   stability       loops             stage2_bw_hz           kHz      28.83            32.49           22.61            34.94           none
+   ecg_lpf         filters_ecg       gain_10hz_db           dB       -0.03437         -0.02836        -0.03575         -0.0306         none
+   ecg_lpf         filters_ecg       corner_hz              Hz       154.9            149.4           124.2            173.3           none
+   ecg_lpf         filters_ecg       carrier_gain_shift_db  dB       -0.02165         0.005366        -0.03223         -0.01793        none
+   baseband_lpf    filters_baseband  baseline_mv            mV       503.3            501.8           502.4            503.4           none
+   baseband_lpf    filters_baseband  dc_gain                         0.9993           0.9971          0.9984           0.9993          none
+   baseband_lpf    filters_baseband  step_gain                       0.7454           0.743           0.744            0.7447          none
+   baseband_lpf    filters_baseband  step_gain_expect                0.7456           0.7434          0.7443           0.7458          none
+   baseband_lpf    filters_baseband  drift_mv               mV       -0.0091          -0.0127         -0.0117          -0.0218         none
+   test_network    testnet_check     r_step_ohm             ohm      44.37            37.89           50.25            37.99           none
+   test_network    testnet_check     r_step_resistors_ohm   ohm      44.53            37.9            50.26            38.15           none
+   preamplifier    noise             density_9k5_nv         nV/rtHz  48.47            49.91           54.18            45.96           <= 60           pass
+   preamplifier    noise             ecg_band_uv            uVrms    9.314            10.3            10.3             9.261           <= 6 (stretch)  miss all
+   ==============  ================  =====================  =======  ===============  ==============  ===============  ==============  ==============  ========
+
+   Every binding row that a block bench carries holds at every crossing.
+   The stretch row ecg_band_noise misses at every crossing by about as much
+   as at the sign-off corners. The test-network step stays within 0.5 % of
+   the resistors alone, the baseband step gain within 0.2 % of its
+   baseline ratio, and the ECG low-pass's 10 Hz gain within 0.04 dB.
+
+9.2 Stage bandwidths with heat and high passives
+   The stage bandwidths move further at the crossings than at the sign-off
+   corners. The loops bench gives the following -3 dB bandwidths (extracted
+   first stage, tt, slow and fast from signoff sim benches/crossings.toml
+   loops at those corners).
+
+   ==============  ===============  ===============  ======================
+   Corner          Stage 1 (kHz)    Stage 2 (kHz)    ECG low-pass loop (Hz)
+   ==============  ===============  ===============  ======================
+   tt              75.8             28.1             150.3
+   slow            77.1             24.2             139.6
+   fast            68.4             32.9             154.2
+   slow_cold_typ   82.0             28.8             155.0
+   fast_hot_low    61.2             32.5             149.2
+   fast_rc_high    61.4             22.6             124.2
+   slow_rc_low     86.9             34.9             173.3
+   ==============  ===============  ===============  ======================
+
+   The ECG low-pass column is its follower's loop crossover, which sets
+   its corner. The bias currents come from the 200 nA reference, so a weak-inversion
+   gm falls as 1/T, and DEVLA architecture, section 5 counts on this to
+   offset the MIM spread at the sign-off corners (cold with high
+   capacitance, hot with low). At fast_rc_high heat and high capacitance
+   add, and at slow_rc_low cold and low capacitance add. Stage 2 then moves
+   by -20 % and +24 % from tt, against the 10 % that DEVLA architecture,
+   section 5 allows. The two-pole conversion of the square carrier, worked
+   from these bandwidths with the formula of that section, is -3.04 dB at
+   tt, -3.45 dB at slow, -3.95 dB at fast_rc_high and -2.41 dB at
+   slow_rc_low. The respiration and test-mode gains therefore move by about
+   -10 % and +7 % from tt at those crossings (model estimate, not a
+   transistor figure). The ECG low-pass corner moves with the same gm over
+   C and reads 124 to 173 Hz, which no row covers. A fix needs bias
+   currents that track both temperature and the MIM capacitance, which
+   would change every stage at the sign-off corners, so none is made here.
+
+   To check that estimate, the testmode bench (whole circuit, extracted
+   first stage) was run once at fast_rc_high and at tt with ``signoff sim
+   benches/crossings.toml testmode -j 1 --corner C``. It reads -19.28 % at
+   fast_rc_high against -8.70 % at tt, so testmode_amplitude misses its
+   -15 % limit there. The switched step is 49.8 ohm against 43.4 ohm at
+   tt, while the I amplitude reads 4307 uV against 4286 uV, because the
+   lower conversion takes back what the larger resistors give. The miss
+   stays open. The other whole-chain benches (chain, startup, cmrr) and
+   the highpass and injection benches were not run at the crossings.
+
+9.3 Stage-1 input node at 70 C in held benches
+   The stage1_gain and noise benches hold the SC switches, so the stage-1
+   input nodes sit where their junction leakages balance. At 70 C that is
+   0.65 V against a VCM of 0.8 V at fast_hot_low and 0.84 V against 1.0 V
+   at fast_rc_high (stage1_gain bench, extracted first stage), and the
+   stage-1 bandwidth that these benches print (52.5 and 66.8 kHz) belongs
+   to that shifted pair. The loops bench sets the nodes through its DC
+   paths and reads 61.2 and 61.4 kHz. The gain and noise rows of these
+   benches hold with the shift.
+
+9.4 Run cost
+   The CPU time of each run of ``make -j2 crossings`` is given below in
+   seconds, as /usr/bin/time reports it for signoff sim and its children
+   (extraction of the first stage included).
+
+   ================  =============  ============  ============  ===========  ===========
+   CPU (s)           slow_cold_typ  fast_hot_low  fast_rc_high  slow_rc_low  First stage
+   ================  =============  ============  ============  ===========  ===========
+   carrier           112            106           98            110          absent
+   sc_resistor       16             16            20            16           absent
+   stage1_gain       14             19            38            16           extracted
+   stage2_loaded     163            160           183           165          absent
+   loops             41             32            27            39           extracted
+   filters_ecg       46             43            39            52           absent
+   filters_baseband  83             91            98            95           absent
+   testnet_check     1              1             1             1            absent
+   noise             92             149           178           73           extracted
+   total             568            617           681           567
+   ================  =============  ============  ============  ===========  ===========
+
+   The 36 runs took 2432 CPU-seconds (40.5 CPU-minutes) and 21 minutes of
+   wall time with two runs at a time. The carrier runs hold 30 samples
+   each. The two testmode runs of 9.2 took 2026 CPU-seconds at tt and
+   2138 at fast_rc_high, and are not part of the target.

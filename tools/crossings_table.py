@@ -248,20 +248,29 @@ def render(rows, corners, rst):
     return "\n".join([rule, line(header), rule] + [line(row) for row in rows] + [rule]) + "\n"
 
 
-def render_runs(runs, corners):
+def render_runs(runs, corners, rst):
     benches = list(dict.fromkeys(bench for _, bench, _, _, _ in FIGURES))
-    lines, total = [], 0.0
+    rows, totals = [], [0.0] * len(corners)
     for bench in benches:
         cells = []
-        for corner in corners:
+        for index, corner in enumerate(corners):
             cpu = read_cpu(runs, bench, corner)
-            total += cpu or 0.0
-            cells.append("not run" if cpu is None else f"{cpu:.0f} s")
+            totals[index] += cpu or 0.0
+            cells.append("not run" if cpu is None else f"{cpu:.0f}")
         stages = sorted({first_stage_netlist(runs, bench, corner) for corner in corners})
-        lines.append(f"{bench:18s} " + " ".join(f"{cell:>14s}" for cell in cells)
-                     + f"   first stage {'/'.join(stages)}")
-    head = f"{'CPU':18s} " + " ".join(f"{corner:>14s}" for corner in corners)
-    return "\n".join([head] + lines + [f"total CPU {total:.0f} s ({total / 60:.1f} min)"]) + "\n"
+        rows.append([bench] + cells + ["/".join(stages)])
+    rows.append(["total"] + [f"{total:.0f}" for total in totals] + [""])
+    header = ["CPU (s)"] + corners + ["First stage"]
+    table = [header] + rows
+    widths = [max(len(row[column]) for row in table) for column in range(len(header))]
+    line = lambda row: "  ".join(cell.ljust(width) for cell, width in zip(row, widths)).rstrip()
+    if rst:
+        rule = "  ".join("=" * width for width in widths)
+        lines = [rule, line(header), rule] + [line(row) for row in rows] + [rule]
+    else:
+        lines = [line(row) for row in table]
+    total = sum(totals)
+    return "\n".join(lines) + f"\n\nCPU of all runs: {total:.0f} s ({total / 60:.1f} min)\n"
 
 
 def main(argv=None):
@@ -278,7 +287,7 @@ def main(argv=None):
     limits = read_limits(args.limits)
     rows, problems = collect(args.runs, corners, limits)
     sys.stdout.write(render(rows, corners, args.rst))
-    sys.stdout.write("\n" + render_runs(args.runs, corners))
+    sys.stdout.write("\n" + render_runs(args.runs, corners, args.rst))
     problems = list(dict.fromkeys(problems))
     for problem in problems:
         print(f"FAIL {problem}")
