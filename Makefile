@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all layout layout_plot check chain blocks pytest sizing clean
+.PHONY: all layout layout_plot check chain blocks cmfb_mismatch pytest sizing clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -66,6 +66,17 @@ BLOCKS := sc_resistor resp_noise filters_ecg filters_baseband testnet_check
 
 blocks: all
 	@for bench in $(BLOCKS); do $(SIGNOFF) sim signoff/devla.toml $$bench --corner tt || exit 1; done
+
+# ------------------------------------------------------------------------------
+# Common-mode loops at full-code swing under 30 mismatch samples, at typical
+# ------------------------------------------------------------------------------
+CMFB := build/signoff/cmfb_mismatch
+JOBS ?= 2
+
+cmfb_mismatch: all layout
+	$(SIGNOFF) sim signoff/devla.toml cmfb_mismatch --corner tt --samples 30 -j $(JOBS) --out $(CMFB)
+	$(PYTHON) tools/sample_stats.py $(CMFB)/spec/cmfb_mismatch --samples 30 \
+	    common_mode_pm_deg stage1_cm_pm_deg stage2_cm_pm_deg
 
 # ------------------------------------------------------------------------------
 # Sizing tables

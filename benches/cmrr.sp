@@ -3,12 +3,20 @@ cmrr: preamplifier and ECG low-pass, 50 Hz common mode under mismatch
 * cmrr.sp  ECG CMRR at 50 Hz
 * ==============================================================================
 * A 1 mV differential ECG at 25 Hz and 50 mV of 50 Hz common mode on the body
-* run together, and one 40 ms window separates them by Fourier. SETTLE is
-* released at 20 ms, where both sines cross zero, so that no ECG sample is
-* stored on Cin and the high-pass tail stays out of the window.
+* run together. Both sines cross zero as SETTLE is released, so that Cin
+* stores neither. The output offset stored at release still decays through
+* the high-pass for seconds, so tools/cmrr_fit.py fits both sines and a
+* quadratic over one 40 ms window that starts 8 ms after release. Shorter
+* windows leave the 25 Hz sine too close to the quadratic.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/benches/body_model.spice
+
+.param trelease = 2m
+.param fit_from = {trelease + 8m}
+.param tstop    = {fit_from + 40m}
+.csparam fit_from = {fit_from}
+.csparam tstop    = {tstop}
 
 * ------------------------------------------------------------------------------
 * Supplies and references
@@ -27,16 +35,16 @@ virq    irq     0       {vcm}
 * ------------------------------------------------------------------------------
 * Body with common mode and ECG
 * ------------------------------------------------------------------------------
-vmains  ref     vcm     sin(0 50m 50)
+vmains  ref     vcm     sin(0 50m 50 0 0 {-360*50*trelease})
 xbody   ra la ref ea eb body_model
-vecg    ea      eb      sin(0 1m 25)
+vecg    ea      eb      sin(0 1m 25 0 0 {-360*25*trelease})
 
 * ------------------------------------------------------------------------------
 * Phases and SETTLE through kit inverters
 * ------------------------------------------------------------------------------
 vph1    ph1in   0  pulse({vdd} 0 10u 5n 5n 480u 1m)
 vph2    ph2in   0  pulse({vdd} 0 510u 5n 5n 480u 1m)
-vset    setin   0  pwl(0 0 19.99m 0 20m {vdd})
+vset    setin   0  pwl(0 0 {trelease - 10u} 0 {trelease} {vdd})
 xph1    ph1in  0 0 vbench vbench ph1    sky130_fd_sc_hd__inv_1
 xph2    ph2in  0 0 vbench vbench ph2    sky130_fd_sc_hd__inv_1
 xset    setin  0 0 vbench vbench settle sky130_fd_sc_hd__inv_2
@@ -61,41 +69,21 @@ cecgn   ecgn    0    2p
 
 .control
 set num_threads=1
-* A charge tolerance of 1 pC cuts the time points at each carrier edge by
-* three, and the trapezoidal rule keeps charge conserved at any step.
-option reltol=1e-4 chgtol=1e-12
+option reltol=1e-4
 save v(ra) v(la) v(ecgp) v(ecgn)
-tran 20u 70m
+tran 20u $&tstop
 
+* ------------------------------------------------------------------------------
+* Waveforms for the fit
+* ------------------------------------------------------------------------------
+let fit_from_ms = fit_from*1e3
+echo "f_dm_hz = 25"
+echo "f_cm_hz = 50"
+echo "fit_from_ms = $&fit_from_ms"
+linearize v(ra) v(la) v(ecgp) v(ecgn)
 let vdm  = v(ra) - v(la)
-let vcmi = (v(ra) + v(la)) / 2
-let vraw = v(ecgp) - v(ecgn)
-let vout = vraw
-let s25  = sin(2 * pi * 25 * time)
-let c25  = cos(2 * pi * 25 * time)
-let s50  = sin(2 * pi * 50 * time)
-let c50  = cos(2 * pi * 50 * time)
-let dm_s  = vdm * s25
-let dm_c  = vdm * c25
-let od_s  = vout * s25
-let od_c  = vout * c25
-let cm_s  = vcmi * s50
-let cm_c  = vcmi * c50
-let oc_s  = vout * s50
-let oc_c  = vout * c50
-meas tran a_dm_s integ dm_s from=30m to=70m
-meas tran a_dm_c integ dm_c from=30m to=70m
-meas tran a_od_s integ od_s from=30m to=70m
-meas tran a_od_c integ od_c from=30m to=70m
-meas tran a_cm_s integ cm_s from=30m to=70m
-meas tran a_cm_c integ cm_c from=30m to=70m
-meas tran a_oc_s integ oc_s from=30m to=70m
-meas tran a_oc_c integ oc_c from=30m to=70m
-let gain_dm = sqrt(a_od_s^2 + a_od_c^2) / sqrt(a_dm_s^2 + a_dm_c^2)
-let gain_cm = sqrt(a_oc_s^2 + a_oc_c^2) / sqrt(a_cm_s^2 + a_cm_c^2)
-let cmrr_50hz_db = 20 * log10(gain_dm / gain_cm)
-let gain_dm_db   = 20 * log10(gain_dm)
-echo "cmrr_50hz_db = $&cmrr_50hz_db"
-echo "gain_dm_db = $&gain_dm_db"
+let vcmi = (v(ra) + v(la))/2
+let vout = v(ecgp) - v(ecgn)
+wrdata cmrr_waves.txt vdm vcmi vout
 .endc
 .end

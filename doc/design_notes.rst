@@ -264,6 +264,36 @@ named, unless a note says otherwise.
    is 26.4, 26.4 and 25.9 uS over the corners (operating point), so the
    spread is the MIM capacitors' share plus the degeneration resistor's.
 
+4.14 Common-mode loops under mismatch
+   The loops bench takes the stage-2 common-mode loop at the full-code
+   swing but had run at the nominal draw alone. The cmfb_mismatch bench
+   holds only the two common-mode loops, broken as in the loops bench, with
+   stage 1 held at 67.5 mV and stage 2 at 0.68 V of differential output.
+   It moves the AC drive from one VCM pin to the other with alter, because
+   each reset in the loops bench loads the whole circuit again. The table
+   gives its phase margins over 30 fixed-seed mismatch samples at tt
+   (cmfb_mismatch bench, tt, extracted first stage and schematic second
+   stage, made by ``make cmfb_mismatch``).
+
+   ====================  ========  =======  =======  ========  ============
+   Loop                  Least     Mean     Sigma    Greatest  Least at
+   ====================  ========  =======  =======  ========  ============
+   stage 1, 67.5 mV      58.16     60.88    1.38     63.54     sample 27
+   stage 2, 0.68 V       78.94     80.82    0.90     82.44     sample 17
+   worst of the two      58.16     60.88    1.38     63.54     sample 27
+   ====================  ========  =======  =======  ========  ============
+
+   The crossovers spread from 52 to 69 kHz on stage 1 and 373 to 462 kHz
+   on stage 2, and the stage-2 output read 0.671 to 0.687 V, so mismatch
+   acts on every sample. The loops bench with the same 30 seeds gave the
+   same margins within 0.01 degree with stage 1 at zero output, and 77.2
+   degrees for its worst signal loop. Every loop holds the 45 degrees of
+   the stability rows. The whole loops bench under 30 samples took
+   1048 CPU-seconds, and the cmfb_mismatch bench 517 CPU-seconds for its
+   nominal run and 30 samples (about 17 s a run, on the shared 8-core
+   machine with 2 runs at once). Either is far above the 2 CPU-minutes that a row may add
+   to the CI run, so the figure has no row and is kept as a make target.
+
 5. Low-passes
 -------------
 
@@ -355,6 +385,60 @@ named, unless a note says otherwise.
    it (SETTLE never falls). The chain's twin core therefore takes its
    control nets from the first rig's drivers instead of a sequencer of its
    own.
+
+6.6 Output drift in the CMRR window
+   The cmrr bench summed each waveform against 25 and 50 Hz sines over
+   30 to 70 ms. SETTLE release leaves a differential offset at the ECG
+   output, some 54 mV at the start of the window in sample 1, which decays
+   through the two high-passes for seconds. Its slope, about 0.4 V/s,
+   leaked 2.8 mV into the 50 Hz sum against a common-mode residue of
+   0.5 mV, so the figure was set by the release step and not by the
+   common-mode gain. tools/cmrr_fit.py now fits each waveform with both
+   sines, an offset, a slope and a curvature at once. The reference is a
+   pair of runs whose ECG and mains sources are of opposite sign. Their
+   difference holds the two sines with the release step cancelled, and it
+   is fitted with an offset and a slope. The table gives sample 1 (seed 1)
+   at tt (cmrr bench, extracted first stage, schematic second stage and
+   ECG low-pass, runs made with signoff's ngspice settings).
+
+   ============================================  =======  ========  ========
+   Run                                           chgtol   DM gain   CMRR
+   ============================================  =======  ========  ========
+   old deck, release at 20 ms, sums 30-70 ms     1 pC     39.85 dB  66.03 dB
+   old timing, sums 30-70 ms                     default  39.64 dB  60.74 dB
+   old deck's waveforms, fit 30-70 ms            1 pC     39.75 dB  79.58 dB
+   paired runs, release at 20 ms, fit 30-70 ms   default  39.75 dB  77.74 dB
+   new deck, release at 2 ms, fit 10-50 ms       default  39.75 dB  77.48 dB
+   ============================================  =======  ========  ========
+
+   The new deck agrees with the paired runs within 0.01 dB of DM gain and
+   0.3 dB of CMRR. The loose charge tolerance alone moved the CMRR by
+   about 2 dB.
+
+6.7 Cost of the CMRR run
+   The cmrr bench now runs at the default charge tolerance with reltol at
+   1e-4. SETTLE is released at 2 ms, where both sines cross zero, and the
+   fit window runs from 10 to 50 ms. The same sample released at 8 ms read
+   77.50 dB over the same part of its run, so the circuit is settled after
+   two PH1 cycles. The window cannot be shorter than 40 ms. Over 20 ms the
+   25 Hz half period is nearly a quadratic, and fits over 20 ms windows
+   of the same sample read 65.9 to 84.6 dB. Windows that start 4 and 6 ms
+   after release read 75.1 and 77.0 dB, because a faster part of the
+   release step has not yet decayed, so the fit starts at 8 ms.
+
+   The following table gives the cost of sample 1. The old and new decks
+   ran at once on the shared 8-core machine with signoff's ngspice
+   settings, at a load near 12.
+
+   ==========  ========  ===========  ===========
+   Deck        Run       Time points  CPU seconds
+   ==========  ========  ===========  ===========
+   old         70 ms     10331        94
+   new         50 ms     14359        129
+   ==========  ========  ===========  ===========
+
+   The default charge tolerance takes about twice the time points per
+   millisecond, so the shorter run does not make up for it. CI_COST_HERE
 
 7. Whole chain
 --------------
