@@ -399,7 +399,8 @@ named, unless a note says otherwise.
    difference holds the two sines with the release step cancelled, and it
    is fitted with an offset and a slope. The table gives sample 1 (seed 1)
    at tt (cmrr bench, extracted first stage, schematic second stage and
-   ECG low-pass, runs made with signoff's ngspice settings).
+   ECG low-pass). The paired runs and the old deck's waveforms come from
+   copies of signoff's run decks, run with its ngspice settings.
 
    ============================================  =======  ========  ========
    Run                                           chgtol   DM gain   CMRR
@@ -438,7 +439,32 @@ named, unless a note says otherwise.
    ==========  ========  ===========  ===========
 
    The default charge tolerance takes about twice the time points per
-   millisecond, so the shorter run does not make up for it. CI_COST_HERE
+   millisecond, so the shorter run does not make up for it. The 30
+   samples that CI runs took 3620 CPU-seconds (121 s a sample, 2 runs at
+   once), against 173 CPU-seconds for 2 samples of the old deck (86 s a
+   sample) in the same conditions, so the row adds some 17 CPU-minutes to
+   the CI run.
+
+6.8 CMRR under mismatch
+   The table gives the cmrr bench over the 30 fixed-seed mismatch samples
+   of the ecg_cmrr row at tt (extracted first stage, schematic second
+   stage and ECG low-pass).
+
+   ============  ========  ========  ========  ========  ===========
+   Figure        Least     Mean      Sigma     Greatest  Least at
+   ============  ========  ========  ========  ========  ===========
+   CMRR          72.92 dB  82.95 dB  6.08 dB   98.76 dB  sample 7
+   DM gain       39.64 dB  39.72 dB  0.03 dB   39.76 dB  sample 6
+   ============  ========  ========  ========  ========  ===========
+
+   Every sample meets the 70 dB of the stretch row. A pair of runs of
+   sample 7 with both sources of opposite sign, fitted over the same
+   window with an offset and a slope, read 73.32 dB and 39.68 dB against
+   the bench's 72.92 and 39.66 dB. The first 10 samples
+   run with SETTLE released at 8 ms agreed within 0.3 dB, except sample 4
+   at 96.3 against 98.8 dB, where the residue is smallest. The CI run of
+   commit 4c9810c read 61.72 to 97.17 dB with the old deck (README,
+   section 2).
 
 7. Whole chain
 --------------

@@ -4,8 +4,8 @@
 # ==============================================================================
 """Least, greatest, mean and sigma of figures over a bench's mismatch samples.
 
-Reads the run.log of every CORNER_sample_N folder under one bench folder of a
-signoff sim run, and exits non-zero if any sample lacks a figure or the count
+Reads the run.log and post.log of every CORNER_sample_N folder under one
+bench folder of a signoff sim run, and exits non-zero if any sample lacks a figure or the count
 differs from --samples.
 """
 
@@ -47,8 +47,10 @@ def main(argv=None):
     values = {name: [] for name in args.figures}
     missing = []
     for folder in folders:
-        log = folder / "run.log"
-        figures = read_sample(log) if log.exists() else {}
+        figures = {}
+        for log in (folder / "run.log", folder / "post.log"):
+            if log.exists():
+                figures.update(read_sample(log))
         for name in args.figures:
             if name in figures:
                 values[name].append((figures[name], folder.name))
