@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all layout layout_plot check chain blocks crossings crossing_runs pytest sizing clean
+.PHONY: all layout layout_plot check chain blocks crossings crossing_runs cmfb_mismatch pytest sizing clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -94,6 +94,17 @@ $(CROSS_OUT)/%.txt: $(LAYOUT) build/rtl/sequencer.vvp crossing_runs
 	    $(SIGNOFF) sim $(CROSS_CONFIG) $$bench -j 1 --corner $$corner --out $(CROSS_OUT)/$* \
 	    > $@.part 2>&1; echo "exit_status = $$?" >> $@.part; \
 	cat $@.part; mv $@.part $@
+
+# ------------------------------------------------------------------------------
+# Common-mode loops at full-code swing under 30 mismatch samples, at typical
+# ------------------------------------------------------------------------------
+CMFB := build/signoff/cmfb_mismatch
+JOBS ?= 2
+
+cmfb_mismatch: all layout
+	$(SIGNOFF) sim signoff/devla.toml cmfb_mismatch --corner tt --samples 30 -j $(JOBS) --out $(CMFB)
+	$(PYTHON) tools/sample_stats.py $(CMFB)/spec/cmfb_mismatch --samples 30 \
+	    common_mode_pm_deg stage1_cm_pm_deg stage2_cm_pm_deg
 
 # ------------------------------------------------------------------------------
 # Sizing tables
