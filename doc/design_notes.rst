@@ -389,9 +389,11 @@ named, unless a note says otherwise.
    same step with the 1 pC charge tolerance and reltol 1e-4 as with
    ngspice's defaults (reltol 1e-3, chgtol 1e-14): 36.4339 and
    36.4349 dB, 99.507 and 99.517 uV (schematic with the extracted first
-   stage). The default run took 1.34 times the CPU time. The chain,
-   testmode and startup decks now set no tolerance of their own. A run at
-   reltol 1e-6 is still to be made (section 10).
+   stage). Both were run by hand from signoff's deck without its
+   .spiceinit (so without ngbehavior=hsa), and they compare only with each
+   other. The default run took 1.34 times the CPU time. The chain,
+   testmode and startup decks now set no tolerance of their own. The check
+   at reltol 1e-6 is in note 7.5.
 
 6.7 Edges and breakpoints
    A 6 ms run of the ecg bench at tt took about 1100 time points per

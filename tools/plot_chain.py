@@ -26,7 +26,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("waves")
     parser.add_argument("out")
-    parser.add_argument("--title", default="Whole chain, schematic, tt, chain bench")
+    parser.add_argument("--title", default="Whole chain, tt, chain bench, extracted first stage")
     args = parser.parse_args(argv)
 
     import matplotlib
