@@ -14,6 +14,21 @@ injection: first-stage input node DC shift from leakage and charge injection
 * The node capacitances are the stage's MIM units from the kit's own
 * capacitance parameters. Gate and junction capacitance on the node are left
 * out, as they are a few percent of Cin + Cf.
+* The spare pair is the schematic cell. On the extracted stage the drawn cells
+* move about twice its charge per volt (design note 3.6), so there the figure
+* overstates stage 1's shift.
+*
+* Cost (design note 6.6): every phase edge takes about a thousand time steps
+* of a few picoseconds at these tolerances, so a run costs about 10 CPU-s per
+* edge on the extracted stage, four edges a cycle. The net charge per cycle
+* settles with the SC cells' floating nodes (C3 and C4 and their switches),
+* which share with the pair once a cycle and keep about 0.66 of their
+* distance from their settled level each cycle. The operating point is
+* therefore taken with both phases high, which ties every SC node to its own
+* end, and the phases part at 5 us. From there the figure approaches its
+* settled value from above (larger magnitude), and four cycles after SETTLE
+* leave it within about 4 mV at slow and fast on the schematic. The time step
+* is not forced: between edges it grows to tmax.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
@@ -22,20 +37,29 @@ injection: first-stage input node DC shift from leakage and charge injection
 .param unit_w   = 22.2
 .param cunit    = {sw_cap_mim_ca * (unit_w + sw_cap_mim_dw * 1e6)^2}
 .param period   = 1m
-.param release  = 2.25m
-.param cycles   = 16
-.param t_first  = 6.25m
+.param release  = 0.25m
+.param settle   = 4
+.param cycles   = 2
+.param t_first  = {release + settle * period}
 .param t_last   = {t_first + cycles * period}
+.param stair0   = {t_first - 1.75m}
+.param sc_warm  = 1
+.param sc_cycles = 2
+.param sc_start = {sc_warm * period}
+.param sc_stop  = {sc_start + sc_cycles * period}
+.param tmax     = 20u
 
 .csparam dv     = {dv}
 .csparam vdd_v  = {vdd}
-.csparam sc_start = 3m
-.csparam sc_stop  = 5m
+.csparam sc_start = {sc_start}
+.csparam sc_stop  = {sc_stop}
+.csparam sc_cycles = {sc_cycles}
 .csparam cin    = {10 * cunit}
 .csparam cf     = {cunit}
 .csparam cycles = {cycles}
 .csparam t_first = {t_first}
 .csparam t_last = {t_last}
+.csparam tmax   = {tmax}
 
 * abstol 1e-17 and chgtol 1e-20 stop at the first clock edge (timestep too
 * small), so abstol is 1e-15 A (1 aC per ms) and chgtol 1e-18 C, with gear
@@ -56,8 +80,12 @@ iref2   iref2   0       200n
 * ------------------------------------------------------------------------------
 * Phases and SETTLE through kit inverters
 * ------------------------------------------------------------------------------
-vph1in  ph1in   0       pulse({vdd} 0 10u 5n 5n 480u {period})
-vph2in  ph2in   0       pulse({vdd} 0 510u 5n 5n 480u {period})
+* Both phases are high at the operating point and part at 5 us: vph1on holds
+* PH1 high until its first pulse takes over, vph2on holds PH2 high until 5 us.
+vph1in  ph1on   0       pulse({vdd} 0 10u 5n 5n 480u {period})
+vph2in  ph2on   0       pulse({vdd} 0 510u 5n 5n 480u {period})
+vph1on  ph1in   ph1on   pulse({-vdd} 0 10u 5n 5n 1 2)
+vph2on  ph2in   ph2on   pulse({-vdd} 0 5u 5n 5n 1 2)
 vsetin  setin   0       pwl(0 0 {release} 0 {release + 5n} {vdd})
 xph1    ph1in  0 0 vbench vbench ph1    sky130_fd_sc_hd__inv_1
 xph2    ph2in  0 0 vbench vbench ph2    sky130_fd_sc_hd__inv_1
@@ -107,23 +135,26 @@ xscneg  scan scbn scph1 scph2 vdd 0 sc_resistor
 * ------------------------------------------------------------------------------
 * 1 fF whose far plate falls 0.1 V at each PH1 cycle, its near plate held by
 * 1 Mohm, so the measure must read 0.1 fC per cycle into the near plate.
-vstair  stair   0       pwl(0 {vcm} 4.5m {vcm} 4.51m {vcm - 0.1} 5.5m {vcm - 0.1} 5.51m {vcm - 0.2}
-+                           6.5m {vcm - 0.2} 6.51m {vcm - 0.3} 7.5m {vcm - 0.3} 7.51m {vcm - 0.4}
-+                           8.5m {vcm - 0.4} 8.51m {vcm - 0.5} 9.5m {vcm - 0.5} 9.51m {vcm - 0.6}
-+                           10.5m {vcm - 0.6} 10.51m {vcm - 0.7} 11.5m {vcm - 0.7} 11.51m {vcm - 0.8}
-+                           12.5m {vcm - 0.8} 12.51m {vcm - 0.9} 13.5m {vcm - 0.9} 13.51m {vcm - 1.0}
-+                           14.5m {vcm - 1.0} 14.51m {vcm - 1.1} 15.5m {vcm - 1.1} 15.51m {vcm - 1.2}
-+                           16.5m {vcm - 1.2} 16.51m {vcm - 1.3} 17.5m {vcm - 1.3} 17.51m {vcm - 1.4}
-+                           18.5m {vcm - 1.4} 18.51m {vcm - 1.5} 19.5m {vcm - 1.5} 19.51m {vcm - 1.6}
-+                           20.5m {vcm - 1.6} 20.51m {vcm - 1.7} 21.5m {vcm - 1.7} 21.51m {vcm - 1.8}
-+                           22.5m {vcm - 1.8} 22.51m {vcm - 1.9})
+vstair  stair   0       pwl(0 {vcm}
++ {stair0} {vcm - 0.0} {stair0 + 10u} {vcm - 0.1} {stair0 + 1m} {vcm - 0.1} {stair0 + 1m + 10u} {vcm - 0.2}
++ {stair0 + 2m} {vcm - 0.2} {stair0 + 2m + 10u} {vcm - 0.3} {stair0 + 3m} {vcm - 0.3} {stair0 + 3m + 10u} {vcm - 0.4}
++ {stair0 + 4m} {vcm - 0.4} {stair0 + 4m + 10u} {vcm - 0.5} {stair0 + 5m} {vcm - 0.5} {stair0 + 5m + 10u} {vcm - 0.6}
++ {stair0 + 6m} {vcm - 0.6} {stair0 + 6m + 10u} {vcm - 0.7} {stair0 + 7m} {vcm - 0.7} {stair0 + 7m + 10u} {vcm - 0.8}
++ {stair0 + 8m} {vcm - 0.8} {stair0 + 8m + 10u} {vcm - 0.9} {stair0 + 9m} {vcm - 0.9} {stair0 + 9m + 10u} {vcm - 1.0}
++ {stair0 + 10m} {vcm - 1.0} {stair0 + 10m + 10u} {vcm - 1.1} {stair0 + 11m} {vcm - 1.1} {stair0 + 11m + 10u} {vcm - 1.2}
++ {stair0 + 12m} {vcm - 1.2} {stair0 + 12m + 10u} {vcm - 1.3} {stair0 + 13m} {vcm - 1.3} {stair0 + 13m + 10u} {vcm - 1.4}
++ {stair0 + 14m} {vcm - 1.4} {stair0 + 14m + 10u} {vcm - 1.5} {stair0 + 15m} {vcm - 1.5} {stair0 + 15m + 10u} {vcm - 1.6}
++ {stair0 + 16m} {vcm - 1.6} {stair0 + 16m + 10u} {vcm - 1.7} {stair0 + 17m} {vcm - 1.7} {stair0 + 17m + 10u} {vcm - 1.8}
++ {stair0 + 18m} {vcm - 1.8} {stair0 + 18m + 10u} {vcm - 1.9})
 ckin    kin     stair   1f
 rkin    kin     vcm     1meg
 
 .control
 set num_threads=1
 save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xstage1.gb) v(xstage2.ga) v(xstage2.gb) i(vscap) i(vscan)
-tran 0.5u $&t_last 0 1u
+* The step is bounded by tmax only between edges, where it would otherwise
+* grow to t_last / 50; the former 1 us bound added about 900 steps a cycle.
+tran $&tmax $&t_last 0 $&tmax
 
 * ------------------------------------------------------------------------------
 * Net charge per cycle
@@ -188,17 +219,21 @@ set gap_s2b = "$&gap_avg_s2b"
 * ------------------------------------------------------------------------------
 * SC resistor charge per volt per cycle
 * ------------------------------------------------------------------------------
+* The stages' phases are held low through this run, their overlap at the
+* start too.
 alter @vph1in[pulse] = [ $&vdd_v $&vdd_v 10u 5n 5n 480u 1m ]
 alter @vph2in[pulse] = [ $&vdd_v $&vdd_v 510u 5n 5n 480u 1m ]
+alter @vph1on[pulse] = [ 0 0 10u 5n 5n 1 2 ]
+alter @vph2on[pulse] = [ 0 0 5u 5n 5n 1 2 ]
 * The spare phases rise and fall in 100 ns. At fast through signoff the main
 * run stops at 4.01 ms (timestep too small) while the spare cells are in the
 * circuit, in either held state; a direct ngspice run of the same deck ends.
 alter @vscph1[pulse] = [ $&vdd_v 0 10u 100n 100n 400u 1m ]
 alter @vscph2[pulse] = [ $&vdd_v 0 510u 100n 100n 400u 1m ]
-tran 0.5u $&sc_stop 0 1u
+tran $&tmax $&sc_stop 0 $&tmax
 meas tran q_pos integ i(vscap) from=$&sc_start to=$&sc_stop
 meas tran q_neg integ i(vscan) from=$&sc_start to=$&sc_stop
-let ceff = -(q_pos - q_neg) / 2 / ((sc_stop - sc_start) / 1e-3) / dv
+let ceff = -(q_pos - q_neg) / 2 / sc_cycles / dv
 
 * ------------------------------------------------------------------------------
 * DC shift
