@@ -7,16 +7,21 @@ injection: first-stage input node DC shift from leakage and charge injection
 * an even number of cycles. The charge the node gains per cycle, plus the
 * charge its SC resistor removes, is what leakage and injection bring. The
 * steady DC shift is that charge over the SC resistor's charge per volt per
-* cycle, measured in the same run on a spare pair of SC resistor cells.
-* The spare cells stay open through the main run and switch in a second,
-* shorter one with the stages' phases held. Switching them alongside the
-* stages stopped every trial run between 2 and 14 ms (timestep too small).
+* cycle.
+* That charge per volt is each stage's own, from its two input nodes: a
+* -1 mV differential step at the input after SETTLE's release sets the two
+* nodes' SC resistors about 10 mV (stage 1) and 100 mV (stage 2) apart, and
+* the two nodes' net charge per cycle then differs by the charge per volt
+* times that difference. The step's sign adds to the few millivolts that the
+* release itself leaves between the extracted stage's two sides (-3.6 mV at
+* slow, -5.5 mV at fast). The two sides are mirror images, so leakage and
+* injection bring each the same charge, and the shift is one figure per
+* stage. A spare pair of schematic cells served before, but on the extracted
+* stage the drawn cells move about twice its charge per volt (design note
+* 3.6), and its second run was a third of the cost.
 * The node capacitances are the stage's MIM units from the kit's own
 * capacitance parameters. Gate and junction capacitance on the node are left
 * out, as they are a few percent of Cin + Cf.
-* The spare pair is the schematic cell. On the extracted stage the drawn cells
-* move about twice its charge per volt (design note 3.6), so there the figure
-* overstates stage 1's shift.
 *
 * Cost (design note 6.6): every phase edge takes about a thousand time steps
 * of a few picoseconds at these tolerances, so a run costs about 10 CPU-s per
@@ -27,13 +32,12 @@ injection: first-stage input node DC shift from leakage and charge injection
 * therefore taken with both phases high, which ties every SC node to its own
 * end, and the phases part at 5 us. From there the figure approaches its
 * settled value from above (larger magnitude), and four cycles after SETTLE
-* leave it within about 4 mV at slow and fast on the schematic. The time step
-* is not forced: between edges it grows to tmax.
+* leave it within about 4 mV at slow and fast. The time step is not forced:
+* between edges it grows to tmax.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
 
-.param dv       = 10m
 .param unit_w   = 22.2
 .param cunit    = {sw_cap_mim_ca * (unit_w + sw_cap_mim_dw * 1e6)^2}
 .param period   = 1m
@@ -43,17 +47,11 @@ injection: first-stage input node DC shift from leakage and charge injection
 .param t_first  = {release + settle * period}
 .param t_last   = {t_first + cycles * period}
 .param stair0   = {t_first - 1.75m}
-.param sc_warm  = 1
-.param sc_cycles = 2
-.param sc_start = {sc_warm * period}
-.param sc_stop  = {sc_start + sc_cycles * period}
+.param offset   = -1m
+.param t_offset = {release + 20u}
 .param tmax     = 20u
+.param rdrv     = 1k
 
-.csparam dv     = {dv}
-.csparam vdd_v  = {vdd}
-.csparam sc_start = {sc_start}
-.csparam sc_stop  = {sc_stop}
-.csparam sc_cycles = {sc_cycles}
 .csparam cin    = {10 * cunit}
 .csparam cf     = {cunit}
 .csparam cycles = {cycles}
@@ -80,13 +78,18 @@ iref2   iref2   0       200n
 * ------------------------------------------------------------------------------
 * Phases and SETTLE through kit inverters
 * ------------------------------------------------------------------------------
-* Both phases are high at the operating point and part at 5 us: vph1on holds
-* PH1 high until its first pulse takes over, vph2on holds PH2 high until 5 us.
-vph1in  ph1on   0       pulse({vdd} 0 10u 5n 5n 480u {period})
-vph2in  ph2on   0       pulse({vdd} 0 510u 5n 5n 480u {period})
-vph1on  ph1in   ph1on   pulse({-vdd} 0 10u 5n 5n 1 2)
-vph2on  ph2in   ph2on   pulse({-vdd} 0 5u 5n 5n 1 2)
-vsetin  setin   0       pwl(0 0 {release} 0 {release + 5n} {vdd})
+* Each driver is a current source across rdrv, so that no voltage source
+* branch, whose current abstol would bound, sits on an inverter's input: such
+* branches stopped runs at 2 to 6 ms (timestep too small). Both phases are
+* high at the operating point and part at 5 us: PH1's first pulse starts at
+* 0, and iph2on holds PH2 high until 5 us.
+iph1in  0       ph1in   pulse(0 {vdd / rdrv} 490.005u 5n 5n 519.99u {period})
+iph2in  0       ph2in   pulse({vdd / rdrv} 0 510u 5n 5n 480u {period})
+iph2on  0       ph2in   pulse({-vdd / rdrv} 0 5u 5n 5n 1 2)
+isetin  0       setin   pwl(0 0 {release} 0 {release + 5n} {vdd / rdrv})
+rph1in  ph1in   0       {rdrv}
+rph2in  ph2in   0       {rdrv}
+rsetin  setin   0       {rdrv}
 xph1    ph1in  0 0 vbench vbench ph1    sky130_fd_sc_hd__inv_1
 xph2    ph2in  0 0 vbench vbench ph2    sky130_fd_sc_hd__inv_1
 xset    setin  0 0 vbench vbench settle sky130_fd_sc_hd__inv_1
@@ -95,7 +98,8 @@ xset    setin  0 0 vbench vbench settle sky130_fd_sc_hd__inv_1
 * Stage 1 on the body model, loaded by stage 2
 * ------------------------------------------------------------------------------
 rra     ra      ea      2k
-vecg    ea      eb      0
+* the differential step that parts the two sides' SC resistor voltages
+vecg    ea      eb      pwl(0 0 {t_offset} 0 {t_offset + 1u} {offset})
 rbodya  eb      mid     250
 rbodyb  mid     c       250
 rla     c       la      2k
@@ -108,27 +112,6 @@ xws2    s2p s2n 0 preamp_stage2_wires
 * ECG low-pass and two demodulated baseband inputs as their capacitance
 cs2p    s2p     0       5p
 cs2n    s2n     0       5p
-
-* ------------------------------------------------------------------------------
-* Spare SC resistors for the charge per volt
-* ------------------------------------------------------------------------------
-* Two cells carry opposite 10 mV differences, so that the difference of their
-* charges removes their injection. Their phase sources start flat (both
-* phases low) and get their pulses after the main run.
-vscph1  scph1in 0       pulse({vdd} {vdd} 10u 5n 5n 480u {period})
-vscph2  scph2in 0       pulse({vdd} {vdd} 510u 5n 5n 480u {period})
-xscph1  scph1in 0 0 vbench vbench scph1 sky130_fd_sc_hd__inv_1
-xscph2  scph2in 0 0 vbench vbench scph2 sky130_fd_sc_hd__inv_1
-vscap   scsap   0       {vcm + dv/2}
-vscbp   scsbp   0       {vcm - dv/2}
-vscan   scsan   0       {vcm - dv/2}
-vscbn   scsbn   0       {vcm + dv/2}
-rscap   scsap   scap    1k
-rscbp   scsbp   scbp    1k
-rscan   scsan   scan    1k
-rscbn   scsbn   scbn    1k
-xscpos  scap scbp scph1 scph2 vdd 0 sc_resistor
-xscneg  scan scbn scph1 scph2 vdd 0 sc_resistor
 
 * ------------------------------------------------------------------------------
 * Known answer
@@ -151,7 +134,7 @@ rkin    kin     vcm     1meg
 
 .control
 set num_threads=1
-save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xstage1.gb) v(xstage2.ga) v(xstage2.gb) i(vscap) i(vscan)
+save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xstage1.gb) v(xstage2.ga) v(xstage2.gb)
 * The step is bounded by tmax only between edges, where it would otherwise
 * grow to t_last / 50; the former 1 us bound added about 900 steps a cycle.
 tran $&tmax $&t_last 0 $&tmax
@@ -217,54 +200,33 @@ set base_s2b = "$&q_s2b"
 set gap_s2b = "$&gap_avg_s2b"
 
 * ------------------------------------------------------------------------------
-* SC resistor charge per volt per cycle
+* Charge per volt per cycle and DC shift, each stage from its two sides
 * ------------------------------------------------------------------------------
-* The stages' phases are held low through this run, their overlap at the
-* start too.
-alter @vph1in[pulse] = [ $&vdd_v $&vdd_v 10u 5n 5n 480u 1m ]
-alter @vph2in[pulse] = [ $&vdd_v $&vdd_v 510u 5n 5n 480u 1m ]
-alter @vph1on[pulse] = [ 0 0 10u 5n 5n 1 2 ]
-alter @vph2on[pulse] = [ 0 0 5u 5n 5n 1 2 ]
-* The spare phases rise and fall in 100 ns. At fast through signoff the main
-* run stops at 4.01 ms (timestep too small) while the spare cells are in the
-* circuit, in either held state; a direct ngspice run of the same deck ends.
-alter @vscph1[pulse] = [ $&vdd_v 0 10u 100n 100n 400u 1m ]
-alter @vscph2[pulse] = [ $&vdd_v 0 510u 100n 100n 400u 1m ]
-tran $&tmax $&sc_stop 0 $&tmax
-meas tran q_pos integ i(vscap) from=$&sc_start to=$&sc_stop
-meas tran q_neg integ i(vscan) from=$&sc_start to=$&sc_stop
-let ceff = -(q_pos - q_neg) / 2 / sc_cycles / dv
-
-* ------------------------------------------------------------------------------
-* DC shift
-* ------------------------------------------------------------------------------
-let q_s1a = $base_s1a + ceff * $gap_s1a
-let q_s1b = $base_s1b + ceff * $gap_s1b
-let q_s2a = $base_s2a + ceff * $gap_s2a
-let q_s2b = $base_s2b + ceff * $gap_s2b
+* base is the charge the node gains per cycle, gap its SC resistor's mean
+* voltage; base + ceff * gap is the same on both sides.
+let ceff1 = -(($base_s1a) - ($base_s1b)) / (($gap_s1a) - ($gap_s1b))
+let ceff2 = -(($base_s2a) - ($base_s2b)) / (($gap_s2a) - ($gap_s2b))
+let q1 = (($base_s1a) + ($base_s1b) + ceff1 * (($gap_s1a) + ($gap_s1b))) / 2
+let q2 = (($base_s2a) + ($base_s2b) + ceff2 * (($gap_s2a) + ($gap_s2b))) / 2
 let known_answer_fc = $q_known * 1e15
-let stage1_a_fc = q_s1a * 1e15
-let stage1_b_fc = q_s1b * 1e15
-let stage2_a_fc = q_s2a * 1e15
-let stage2_b_fc = q_s2b * 1e15
-let stage1_a_mv = q_s1a / ceff * 1e3
-let stage1_b_mv = q_s1b / ceff * 1e3
-let stage2_a_mv = q_s2a / ceff * 1e3
-let stage2_b_mv = q_s2b / ceff * 1e3
-let worst1 = (abs(stage1_a_mv) + abs(stage1_b_mv) + abs(abs(stage1_a_mv) - abs(stage1_b_mv))) / 2
-let worst2 = (abs(stage2_a_mv) + abs(stage2_b_mv) + abs(abs(stage2_a_mv) - abs(stage2_b_mv))) / 2
-let dc_shift_mv = (worst1 + worst2 + abs(worst1 - worst2)) / 2
-let ceff_ff = ceff * 1e15
-echo "ceff_ff = $&ceff_ff"
+let stage1_fc = q1 * 1e15
+let stage2_fc = q2 * 1e15
+let stage1_mv = q1 / ceff1 * 1e3
+let stage2_mv = q2 / ceff2 * 1e3
+let stage1_gap_mv = (($gap_s1a) - ($gap_s1b)) * 1e3
+let stage2_gap_mv = (($gap_s2a) - ($gap_s2b)) * 1e3
+let dc_shift_mv = (abs(stage1_mv) + abs(stage2_mv) + abs(abs(stage1_mv) - abs(stage2_mv))) / 2
+let ceff1_ff = ceff1 * 1e15
+let ceff2_ff = ceff2 * 1e15
 echo "known_answer_fc = $&known_answer_fc"
-echo "stage1_a_fc = $&stage1_a_fc"
-echo "stage1_b_fc = $&stage1_b_fc"
-echo "stage2_a_fc = $&stage2_a_fc"
-echo "stage2_b_fc = $&stage2_b_fc"
-echo "stage1_a_mv = $&stage1_a_mv"
-echo "stage1_b_mv = $&stage1_b_mv"
-echo "stage2_a_mv = $&stage2_a_mv"
-echo "stage2_b_mv = $&stage2_b_mv"
+echo "stage1_ceff_ff = $&ceff1_ff"
+echo "stage2_ceff_ff = $&ceff2_ff"
+echo "stage1_gap_mv = $&stage1_gap_mv"
+echo "stage2_gap_mv = $&stage2_gap_mv"
+echo "stage1_fc = $&stage1_fc"
+echo "stage2_fc = $&stage2_fc"
+echo "stage1_mv = $&stage1_mv"
+echo "stage2_mv = $&stage2_mv"
 echo "dc_shift_mv = $&dc_shift_mv"
 .endc
 .end

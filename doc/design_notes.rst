@@ -143,33 +143,34 @@ named, unless a note says otherwise.
    the margin.
 
 3.6 Drawn SC cells and the spare pair
-   The injection bench divides each node's net charge per cycle by the
-   charge per volt of its spare pair, which is the schematic cell. Two
-   runs of the extracted stage that differ only by a 2 mV differential
-   input step at 2.25 ms give the drawn cells' own value as the per-cycle
-   charge difference over the gap difference: 10.3 fF per volt per cycle
-   at slow and 8.2 at fast (70 C, ten cycles after the step), against the
-   spare pair's 5.21 and 3.35. Stage 2's schematic cells read 5.3 and
-   3.4 the same way. With each stage's own value the per-cycle shift of
-   both stage-1 nodes settles to -14.5 mV at slow and -30.0 mV at fast,
-   and stage 2's to -6.1 to -6.4 mV, while the bench prints 23.6 and
-   69.0 mV. The 20.5 against 23.6 mV that it gives the two stage-1 nodes
-   at slow is the gap that SETTLE's release leaves on each (-8.9 and
-   -5.4 mV) times the wrong charge per volt. The extra charge per volt is
-   the drawn cell's wiring and the 3 to 5 fF between MIM plates (note
-   3.5).
+   The injection bench divided each node's net charge per cycle by the
+   charge per volt of a spare pair of schematic cells. Two runs of the
+   extracted stage that differ only by a 2 mV differential input step at
+   2.25 ms give the drawn cells' own value as the per-cycle charge
+   difference over the gap difference: 10.3 fF per volt per cycle at slow
+   and 8.2 at fast (70 C, ten cycles after the step), against the spare
+   pair's 5.21 and 3.35. Stage 2's schematic cells read 5.3 and 3.4 the
+   same way. With each stage's own value the per-cycle shift of both
+   stage-1 nodes settles to -14.5 mV at slow and -30.0 mV at fast, and
+   stage 2's to -6.1 to -6.4 mV, where the bench printed 23.6 and 69.0 mV.
+   The 20.5 against 23.6 mV that it gave the two stage-1 nodes at slow was
+   the gap that SETTLE's release leaves on each (-8.9 and -5.4 mV) times
+   the wrong charge per volt. The extra charge per volt is the drawn
+   cell's wiring and the 3 to 5 fF between MIM plates (note 3.5). The
+   bench now takes each stage's charge per volt from its own two sides
+   (note 6.6).
    The input nodes carry 0.244 um2 of N and 0.267 um2 of P diffusion each,
    as the schematic does, so the fast failure is not the junctions. It is
    clock coupling onto the cells' switched nodes (n1, n4, p, q3, q4), 15 fF
    in each cell, from the switch pins crossing the clock tracks. At fast,
    with the extracted netlist edited, removing the 22 capacitors (14.0 fF)
    from PH1 and the cells' PH1 complement to those nodes moves stage 1
-   from -68 and -75 mV to +6.7 and -0.3 mV (bench figure, fourth cycle),
-   removing the PH2 ones leaves -50 and -56 mV, and removing the 12
-   capacitors (14.0 fF) from the clocks to ga and gb themselves leaves
-   -72 mV on both. Each node's PH1 and complement couplings are nearly
-   equal (1.38 and 1.34 fF on p) but switch about 10 ns apart. The
-   layout is not changed yet.
+   from -68 and -75 mV to +6.7 and -0.3 mV (bench figure with the spare
+   pair, fourth cycle), removing the PH2 ones leaves -50 and -56 mV, and
+   removing the 12 capacitors (14.0 fF) from the clocks to ga and gb
+   themselves leaves -72 mV on both. Each node's PH1 and complement
+   couplings are nearly equal (1.38 and 1.34 fF on p) but switch about
+   10 ns apart. The layout is not changed yet.
 
 4. Preamplifier stages
 ----------------------
@@ -395,38 +396,48 @@ named, unless a note says otherwise.
    (those of the drawn stage about 10 ns after stage 2's), at 7 to 9 ms a
    step for 2839 equations: about 10 CPU-s an edge, four edges a cycle,
    against about 2.5 s on the schematic. The 1 us step bound added about
-   900 steps a cycle between edges. The net charge per cycle also needs cycles
-   to settle: the cells' C3 and C4 nodes float in PH2 and share with the
-   pair in PH1, and keep about 0.66 of their distance from their settled
-   level each cycle (+27 mV from A at slow on the schematic). From the old
-   operating point, with every switch open, the first PH1 edge left them
-   near +209 mV, so the old 16-cycle window still read low: 6.22 mV at
-   slow on the schematic, where the per-cycle figure settles near 7.0 mV.
+   900 steps a cycle between edges. The net charge per cycle also needs
+   cycles to settle: the cells' C3 and C4 nodes float in PH2 and share
+   with the pair in PH1, and keep about 0.66 of their distance from their
+   settled level each cycle (+27 mV from A at slow on the schematic). From
+   the old operating point, with every switch open, the first PH1 edge
+   left them near +209 mV, so the old 16-cycle window still read low:
+   6.22 mV at slow on the schematic, where the per-cycle figure settles
+   near 7.0 mV.
    The bench now takes its operating point with both phases high, which
    ties every SC node to its own end, parts the phases at 5 us, releases
-   SETTLE at 0.25 ms, and measures 2 cycles after 4 (to 6.25 ms). From
-   there the figure falls towards its settled value. The spare pair warms
-   up for 1 cycle and is measured over 2 (3 ms, within 0.3 % of 3 to 5 ms),
-   and the step is bounded at 20 us (10.83 against 10.94 mV with 1 us, at
-   slow on the schematic, directly in ngspice). The known answer reads
-   0.1 fC. Through signoff sim (signoff/devla.toml injection --corner
-   slow or fast --at temp=70, with and without --schematic), timed with
-   time, the machine's load near 16 on 8 cores:
+   SETTLE at 0.25 ms and measures 2 cycles after 4 (to 6.25 ms); from there
+   the figure falls towards its settled value. The second run is gone:
+   each stage's charge per volt comes from its own two sides, which a
+   -1 mV differential input step at release sets 10 to 15 mV apart in
+   stage 1 and 95 to 146 mV in stage 2, on the assumption that the two
+   mirrored sides draw the same charge (they do to 0.1 % on the extracted
+   stage with the step runs of note 3.6). The phases and SETTLE are driven
+   by current sources across 1 kohm, because voltage sources on the
+   inverter inputs stopped runs at 2.01 and 6.01 ms (timestep too small,
+   at their branches). The step is bounded at 20 us (10.83 against
+   10.94 mV with 1 us, at slow on the schematic with the spare pair). The
+   known answer reads 0.1 fC. Through signoff sim (signoff/devla.toml
+   injection --corner slow or fast --at temp=70, with and without
+   --schematic), timed with time, the machine's load near 12 on 8 cores:
 
    ======  =========  =======  =========  =======
    corner  schematic  CPU      extracted  CPU
    ======  =========  =======  =========  =======
-   slow    10.94 mV   2.1 min  23.64 mV   8.0 min
-   fast    10.26 mV   2.2 min  68.97 mV   8.3 min
+   slow    7.59 mV    0.8 min  14.76 mV   3.9 min
+   fast    10.18 mV   0.9 min  31.99 mV   4.0 min
    ======  =========  =======  =========  =======
 
-   The schematic figures stand about 4 mV above their settled values
-   (7.0 and 6.5 mV, ten cycles on). On the extracted stage at slow the old
-   deck read 24.36 mV, and the new window 23.85 mV, both run directly in
-   ngspice on signoff's deck (the new one run on to ten cycles, whose
-   per-cycle values give the settling above). The spare pair's second run
-   is about a third of the extracted cost. The extracted figures use the
-   schematic pair's charge per volt (note 3.6).
+   The figures stand above their settled values: on the extracted stage
+   by about 0.3 mV at slow and 2 mV at fast, on the schematic by up to
+   4 mV. At slow on the extracted stage the old deck read 24.36 mV with
+   the spare pair; its own 16-cycle window with each stage's two-side
+   charge per volt reads 14.67 mV, against 14.76 mV from the new deck.
+   Where the schematic settles depends on the start: at slow it settles
+   near 7.0 mV after an operating point that ngspice found only by its
+   transient fallback, and near 4 mV after a converged one, in which the
+   cells' isolated C1-C2 nodes start at 0 V instead of 0.35 V. Those nodes
+   see only MIM capacitors, so the cause is not found.
 
 7. Whole chain
 --------------
