@@ -15,7 +15,7 @@ testmode: whole DEVLA circuit in test mode, shunt step at the I output
 .param t_phases     = {104/9.5k}
 .include $ROOT/benches/whole_chain.spice
 
-.param tstop = 39.5m
+.param tstop = 42.5m
 .csparam tstop = {tstop}
 
 vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
@@ -60,11 +60,12 @@ let predicted    = 1.5u * delta_ohm * 10^(37 / 20)
 * I output step
 * ------------------------------------------------------------------------------
 * SHUNT closes 16 PH1 cycles after the code is applied, near 28 ms, and the
-* 100 Hz baseband settles within 7 ms of it.
+* closed window runs from 8 to 14 ms after it, so that the baseband has
+* settled at slow.
 meas tran t_close when v(xa.xdut.shunt)=v(half) rise=1
 let t_open_from   = t_close - 4m
-let t_closed_from = t_close + 7m
-let t_closed_to   = t_close + 11m
+let t_closed_from = t_close + 8m
+let t_closed_to   = t_close + 14m
 let vi = v(ioutp) - v(ioutn)
 meas tran i_open   avg vi from=$&t_open_from   to=$&t_close
 meas tran i_closed avg vi from=$&t_closed_from to=$&t_closed_to

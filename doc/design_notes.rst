@@ -445,7 +445,18 @@ named, unless a note says otherwise.
    ===============================================  ===========  ==========  ========
 
    Smooth sources remove the breakpoints but not the edges, and the
-   Newton iterations at each edge cost three times as much. The cost is
+   Newton iterations at each edge cost three times as much.
+
+   With the carrier on, each edge costs far more. A 14 ms testmode run at
+   tt (code applied at 12 ms, run by hand from signoff's deck with its
+   .spiceinit) took 253 time points per millisecond with only PH1 and PH2
+   switching, 2589 in the millisecond after the carrier phases start and
+   4198 in the millisecond after the code, about 100 a carrier edge. After
+   each edge the step grows by 10 to 20 % a point for about 3 us while the
+   stages slew to the new carrier level, then shrinks again as they
+   settle. At 4844 equations a point costs about 16 ms and 4.3 Newton
+   iterations, so a millisecond of carrier costs about a CPU-minute for
+   one analog core. The cost is
    therefore set by the count of edges and the device count. The chain
    and testmode decks start the carrier and demodulation phases one PH1
    cycle before the code is applied (8.0 ms and 10.9 ms), because before
@@ -593,6 +604,35 @@ named, unless a note says otherwise.
    cells' isolated C1-C2 nodes start at 0 V instead of 0.35 V. Those nodes
    see only MIM capacitors, so the cause is not found.
 
+6.13 CPU budget
+   The whole CI run must fit in 150 CPU-minutes. Three attempts were
+   made, and the run is still several times over.
+
+   1. A charge tolerance of 1 pC cut the whole-chain time points by three
+      (note 6.1), but the slow runs stopped (note 6.2), and a tolerance
+      loosened to save time is not used. It was dropped.
+   2. Single-device carrier mirrors (582 to about 430 MOSFETs in the first
+      chain), a 100 Hz baseband and a 16-cycle SHUNT period cut the chain
+      and testmode runs from 95 ms to 40 ms.
+   3. Shorter windows in every long bench (notes 6.8 and 7.4), carrier
+      phases that start one PH1 cycle before the code in the chain and
+      testmode decks (note 6.7), a start-up run of 32 ms, and an injection
+      run of 6.25 ms (note 6.12). The default tolerances cost 1.34 times
+      the loose ones.
+
+   The cost is set by the carrier edges. With the carrier on, each of the
+   38 edges a millisecond takes about 100 time points while the stages
+   slew, and a millisecond costs about a CPU-minute for each analog core
+   (note 6.7). The chain carries two cores for 24.5 ms, testmode one for
+   30.5 ms and startup one for about 23 ms, and the chain runs four times,
+   so the whole-chain rows alone need several hundred CPU-minutes. In a
+   whole sign-off run with other runs sharing the cores, the three chain
+   runs stopped at their 60-minute limit, so the whole-chain benches now
+   have 120 minutes. Ways to the budget that remain: fewer devices a core
+   (the carrier's parallel mirror units as one device with a multiplier
+   would remove about 60 of its 124 MOSFETs), a respiration step measured
+   without the twin core, and shorter sine fits once their error is known.
+
 7. Whole chain
 --------------
 
@@ -637,10 +677,19 @@ named, unless a note says otherwise.
    With the 100 Hz baseband, 16 cycles are about ten time constants, and
    SHUNT now toggles every 16 cycles. Test entry restarts SETTLE, so the
    code comes at 12 ms and SHUNT first closes at 28 ms. The testmode bench
-   averages the I output over the 4 ms before SHUNT closes and from 7 to
-   11 ms after it, and runs 39.5 ms.
+   averages the I output over the 4 ms before SHUNT closes and from 8 to
+   14 ms after it, and runs 42.5 ms. With the closed window from 7 to
+   11 ms the slow corner read -16.62 % in a whole sign-off run.
    The test-mode step is about 4.7 mV at the I output, so the settling
    after PRECHARGE (tens of microvolts) does not matter there.
+
+7.5 Check at reltol 1e-6
+   The chain and testmode decks at tt were started by hand from signoff's
+   decks with reltol 1e-6, the default charge tolerance and signoff's
+   .spiceinit, alongside the sign-off runs on a shared machine. After
+   50 minutes each had about 6 CPU-minutes and they were stopped, so the
+   check at tt and slow is not made. The 14 ms comparison of note 6.6 is
+   the only tolerance check of the whole chain.
 
 
 8. First stage layout
