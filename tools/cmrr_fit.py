@@ -16,6 +16,8 @@ import sys
 
 import numpy as np
 
+from sine_gain import read_figures, read_waves
+
 NAMES = ("dm_in", "cm_in", "out")
 REQUIRED = ("f_dm_hz", "f_cm_hz", "fit_from_ms")
 
@@ -23,34 +25,6 @@ REQUIRED = ("f_dm_hz", "f_cm_hz", "fit_from_ms")
 # ------------------------------------------------------------------------------
 # Inputs and fit
 # ------------------------------------------------------------------------------
-def read_waves(path):
-    """Columns of an ngspice wrdata file: time and one value per vector."""
-    data = np.loadtxt(path, ndmin=2)
-    if data.shape[1] != 2 * len(NAMES):
-        raise ValueError(f"{path}: {data.shape[1]} columns, expected {2 * len(NAMES)}")
-    if not np.all(np.isfinite(data)):
-        raise ValueError(f"{path}: values that are not finite")
-    time = data[:, 0]
-    if time.size < 10 or np.any(np.diff(time) <= 0):
-        raise ValueError(f"{path}: time is not increasing")
-    return time, {name: data[:, 2 * k + 1] for k, name in enumerate(NAMES)}
-
-
-def read_figures(path):
-    """Every 'name = number' line of a run log, the last one of each name."""
-    figures = {}
-    with open(path) as log:
-        for line in log:
-            parts = line.split("=")
-            if len(parts) != 2:
-                continue
-            try:
-                figures[parts[0].strip()] = float(parts[1])
-            except ValueError:
-                continue
-    return figures
-
-
 def fit_two_sines(time, value, frequencies):
     """Amplitude of each sine, fitted jointly with an offset, a slope and a curvature."""
     span = (time - time[0]) / (time[-1] - time[0])
@@ -87,7 +61,7 @@ def main(argv=None):
     if not min(frequencies) > 0 or frequencies[0] == frequencies[1]:
         raise SystemExit("cmrr_fit: the two frequencies must be positive and differ")
 
-    time, waves = read_waves(args.waves)
+    time, waves = read_waves(args.waves, NAMES)
     window = time >= figures["fit_from_ms"] * 1e-3
     if time[window].size < 100 or time[-1] - time[window][0] < 1.0 / min(frequencies) * 0.999:
         raise SystemExit("cmrr_fit: the fit window is shorter than one period of the lower sine")
