@@ -391,8 +391,7 @@ named, unless a note says otherwise.
    (gmin and source stepping failed), and a run with uic stopped at its
    first time point. The cause was the stage-1 cascode bias diode in a
    failing model bin (note 4.10). With the diode resized the startup bench
-   at slow runs from zero supply and prints a settle time of 39.9 ms
-   (schematic with the extracted first stage).
+   at slow runs from zero supply to its end.
 
 6.4 Cost of a carrier edge
    With the carrier off a whole-chain run took about 970 time points and
@@ -690,6 +689,16 @@ named, unless a note says otherwise.
    50 minutes each had about 6 CPU-minutes and they were stopped, so the
    check at tt and slow is not made. The 14 ms comparison of note 6.6 is
    the only tolerance check of the whole chain.
+
+7.6 Start-up band test on the raw waveforms
+   The startup bench took each output's last exit from its band on the raw
+   waveforms. Each stage's common mode moves at every carrier edge, so the
+   last exit was always at the end of the run: 39.996 ms at tt in a 40 ms
+   run with the 1 pC charge tolerance (signoff sim), and the earlier
+   39.9 ms at slow in a 40 ms run reads as the same end-of-run exit. Each
+   watched signal now passes two 1 kHz RC sections first, and a whole
+   sign-off run of commit f4a3f3f read 11.65, 11.71 and 11.57 ms at tt,
+   slow and fast in a 32 ms run, set by the I output after PRECHARGE.
 
 
 8. First stage layout
