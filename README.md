@@ -41,8 +41,9 @@ signoff/devla.toml`) in a fresh clone of commit @COMMIT@. Every bench that
 holds the first stage runs on its netlist extracted from the drawn layout,
 and every other block is a schematic with estimated wire loads. The table
 was written from that run's `spec/values.csv` and run logs by
-`tools/results_table.py`, and its Source column is signoff's name for the
-netlist. That run ended @VERDICT@. "no value" marks a run that stopped
+`tools/results_table.py`. Its Source column is signoff's name for the
+netlist, which is "schematic" whenever any block in it is a schematic, the
+extracted first stage included. That run ended @VERDICT@. "no value" marks a run that stopped
 before it printed its figure, "not run" a row whose bench does not exist
 yet, and "n/a" a corner that the row does not state. A row with a range
 gives the least and greatest of its runs. Rows that are not met, or not
