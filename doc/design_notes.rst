@@ -624,10 +624,11 @@ named, unless a note says otherwise.
    slew, and a millisecond costs about a CPU-minute for each analog core
    (note 6.7). The chain carries two cores for 24.5 ms, testmode one for
    30.5 ms and startup one for about 23 ms, and the chain runs four times,
-   so the whole-chain rows alone need several hundred CPU-minutes. In a
-   whole sign-off run with other runs sharing the cores, the three chain
-   runs stopped at their 60-minute limit, so the whole-chain benches now
-   have 120 minutes. Ways to the budget that remain: fewer devices a core
+   so the whole-chain rows alone need several hundred CPU-minutes. In the
+   CI run of effe542 each testmode run took 33 to 37 CPU-minutes, and each
+   chain run more than 67. In an earlier whole sign-off run the three
+   chain runs stopped at their 60-minute limit, so the whole-chain benches
+   now have 120 minutes. Ways to the budget that remain: fewer devices a core
    (the carrier's parallel mirror units as one device with a multiplier
    would remove about 60 of its 124 MOSFETs), a respiration step measured
    without the twin core, and shorter sine fits once their error is known.

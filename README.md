@@ -115,11 +115,31 @@ and the common-mode loops under 30 mismatch samples with `make
 cmfb_mismatch`. Their results are in the design notes.
 
 The run of section 2 took about 93 minutes of wall time (from the times of
-its first and last files) on an 8-core machine shared with design runs. A chain run at one corner takes about 55 CPU-minutes, and
-testmode and startup about 35 each, so a whole run is several times over the
-budget of 150 CPU-minutes and does not fit in a 120-minute job on a 2-core
-machine. Each carrier edge costs about 100 time points while the stages
-slew (design notes, notes 6.7 and 6.13).
+its first and last files) on an 8-core machine shared with design runs. In
+the run of `.ci/run` on effe542, still unfinished when this was written, the
+runs below had ended, each on a core of its own, so their wall time from the
+run folders (`tools/run_times.py`) is their CPU time. Its three chain runs
+had each used 67 CPU-minutes 67 minutes after they started and were still
+running, and its startup runs take about 35.
+
+| Bench | Run | Minutes |
+|---|---|---|
+| testmode | tt | 34.6 |
+| testmode | slow | 33.4 |
+| testmode | fast | 36.9 |
+| ecg | tt | 8.0 |
+| ecg | slow | 8.0 |
+| ecg | fast | 9.0 |
+| highpass | tt | 7.5 |
+| highpass | slow | 7.0 |
+| highpass | fast | 7.0 |
+| injection | slow, 70 C | 4.0 |
+| injection | fast, 70 C | 4.1 |
+
+A whole run is therefore several times over the budget of 150 CPU-minutes,
+and it does not fit in a 120-minute job on a 2-core machine. Each carrier
+edge costs about 100 time points while the stages slew (design notes, notes
+6.7 and 6.13).
 
 The drawn first stage measures 200,490 um2 (`signoff run
 signoff/preamp_stage1.toml`, area of the top cell).
