@@ -50,7 +50,10 @@ benches have 120 minutes, the miss is listed and the injection deck takes
 each stage's charge per volt from its own two sides (14.76 mV at slow and
 31.99 mV at fast on the extracted stage, injection bench, signoff sim). The
 run of `.ci/run` on the commit that made those changes (effe542) was not
-finished when this table was written. "not run" marks a row whose bench
+finished when this table was written. Its chain runs that had ended read
+a respiration gain of 36.43 dB at tt and 35.88 dB at slow, an ECG gain with
+the carrier of 39.63 and 39.61 dB, and a supply current of 24.67 uA at tt,
+and its testmode runs -8.01 % at tt and -15.89 % at slow. "not run" marks a row whose bench
 does not exist yet, and "n/a" a corner that the row does not state. A row
 with a range gives the least and greatest of its runs. Rows that are not
 met, or not run, are listed with their reasons in `signoff/pending`, which
