@@ -625,8 +625,8 @@ named, unless a note says otherwise.
    (note 6.7). The chain carries two cores for 24.5 ms, testmode one for
    30.5 ms and startup one for about 23 ms, and the chain runs four times,
    so the whole-chain rows alone need several hundred CPU-minutes. In the
-   CI run of effe542 each testmode run took 33 to 37 CPU-minutes, and each
-   chain run more than 67. In an earlier whole sign-off run the three
+   CI run of effe542 (629 CPU-minutes, 5135 s on 8 cores) each testmode
+   run took 33 to 37 CPU-minutes, and each chain run 71 to 82. In an earlier whole sign-off run the three
    chain runs stopped at their 60-minute limit, so the whole-chain benches
    now have 120 minutes. Ways to the budget that remain: fewer devices a core
    (the carrier's parallel mirror units as one device with a multiplier
