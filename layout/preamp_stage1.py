@@ -87,6 +87,9 @@ QUIET       = ("ga", "gb")
 SC_STEP     = 0.6     # pin step inside the SC block
 SC_GAP      = 0.5
 SC_PITCH    = 1.5     # wide track pitch, because every fF on the middle nodes moves Req
+SC_BUS      = (1.3, 2.2)  # phase buses beyond the switch rows
+SC_FAR_VIA  = 0.45    # NMOS switch gate via, on the side away from its pins
+SC_TAP      = 2.9     # tap beyond the phase buses
 MIM_MAX     = 30.0    # largest side the kit's MIM generator draws
 VIA3_PITCH  = 0.4
 
@@ -265,9 +268,10 @@ def tap_strip(cell, x0, x1, y0, kind):
 # Row elements
 # ------------------------------------------------------------------------------
 class Mos:
-    def __init__(self, size, drain, gate, source, body, flip=False, step=PIN_STEP, series=None):
+    def __init__(self, size, drain, gate, source, body, flip=False, step=PIN_STEP, series=None,
+                 far=False):
         model, width, length, fingers = SIZE[size]
-        self.step = step
+        self.step, self.far = step, far
         self.series = size in SERIES if series is None else series
         self.key = ("mos", model, snap(width / fingers), length, fingers)
         self.nets = {"D": drain, "G": gate, "S": source}
@@ -278,6 +282,8 @@ class Mos:
         self.gx = tpl.strips[0][0] + 0.115 - self.step
         self.dx = tpl.strips[-1][0] + 0.115 + self.step
         left, right = min(tpl.x0, self.gx - 0.4), max(tpl.x1, self.dx + 0.4)
+        if self.far:
+            left = tpl.x0
         return left, right
 
     def draw(self, cell, x, pins):
@@ -287,11 +293,17 @@ class Mos:
         base = tpl.y0
         ys, yd, yg = base - PIN_S, base - PIN_D, base - PIN_G
 
-        # gate bar and strap
+        # gate bar and strap, or a via beyond the device for a far gate
         top = tpl.gates[0]
-        box(cell, MET1, self.gx - 0.15, top[1], tpl.gates[-1][2], top[3], frame)
-        box(cell, MET1, self.gx - 0.15, yg - 0.17, self.gx + 0.15, top[3], frame)
-        via1(cell, self.gx, yg, frame)
+        if self.far:
+            yf, fx = self.far_y + tpl.y0, (top[0] + top[2]) / 2
+            box(cell, MET1, top[0], top[1], tpl.gates[-1][2], yf + 0.17, frame)
+            via1(cell, fx, yf, frame)
+            self.far_pin = (*frame.point(fx, yf), self.nets["G"])
+        else:
+            box(cell, MET1, self.gx - 0.15, top[1], tpl.gates[-1][2], top[3], frame)
+            box(cell, MET1, self.gx - 0.15, yg - 0.17, self.gx + 0.15, top[3], frame)
+            via1(cell, self.gx, yg, frame)
 
         # sources on metal 2, drains on metal 1; a stack's inner strips stay bare
         if self.series:
@@ -311,7 +323,10 @@ class Mos:
         via1(cell, self.dx, yd, frame)
 
         sx = (first[0] + first[2]) / 2
-        for name, px, py in (("G", self.gx, yg), ("S", sx, ys), ("D", self.dx, yd)):
+        near = [("S", sx, ys), ("D", self.dx, yd)]
+        if not self.far:
+            near.insert(0, ("G", self.gx, yg))
+        for name, px, py in near:
             gx, gy = frame.point(px, py)
             pins.append((gx, gy, self.nets[name], MET2))
 
@@ -438,8 +453,14 @@ def finish_bottom_row(cell, extent, templates):
 # ------------------------------------------------------------------------------
 class ScBlock:
     """One SC resistor: switch columns of a PMOS over an NMOS, local tracks
-    between them and the four MIM units above. Only A, B, the phases and the
-    supplies leave the block, so the middle nodes never reach the channel."""
+    between them, the four MIM units above and the phase inverters at the outer
+    end. Only A, B, the phases and the supplies leave the block, so the middle
+    nodes never reach the channel.
+
+    Each switch takes its gate on the far side of its device, from a phase bus
+    beyond the row, so no switched node crosses or runs beside a clock. The
+    caps' metal-4 drops cross the PMOS buses (metal 2) over a VDD plate on
+    metal 3. Between the rows the clocks run only over the inverters."""
 
     EXTERNAL = ("VDD", "PH1", "PH2", "VSS")
 
@@ -449,38 +470,53 @@ class ScBlock:
     def columns(self):
         a, b = ("ga", "OUTN") if self.side == "a" else ("gb", "OUTP")
         n = lambda name: f"{self.side}_{name}"
-        p_switch = lambda d, g, s: Mos("sc_switch_p", d, g, s, "VDD", step=SC_STEP)
-        n_switch = lambda d, g, s: Mos("switch_n", d, g, s, "VSS", step=SC_STEP)
+        p_switch = lambda d, g, s: Mos("sc_switch_p", d, g, s, "VDD", step=SC_STEP, far=True)
+        n_switch = lambda d, g, s: Mos("switch_n", d, g, s, "VSS", step=SC_STEP, far=True)
+        p_dummy = lambda: Mos("sc_switch_p", "VDD", "VDD", "VDD", "VDD", step=SC_STEP)
+        n_dummy = lambda: Mos("switch_n", "VSS", "VSS", "VSS", "VSS", step=SC_STEP)
         gate = {"PH1": n("ph1b"), "PH2": n("ph2b")}
-        columns = [(Tie("VDD"), Tie("VSS")),
-                   (p_switch("VDD", "VDD", "VDD"), n_switch("VSS", "VSS", "VSS"))]
+        columns = [(Tie("VDD"), Tie("VSS")), (p_dummy(), n_dummy())]
         for drain, phase, source in ((a, "PH2", n("n1")), (n("n1"), "PH1", n("p")),
                                      (n("p"), "PH2", n("q3")), (n("q3"), "PH1", n("q4")),
                                      (n("p"), "PH2", n("q4")), (n("n4"), "PH1", n("q3")),
                                      (b, "PH2", n("n4"))):
             columns.append((p_switch(drain, gate[phase], source), n_switch(drain, phase, source)))
-        columns.append((p_switch("VDD", "VDD", "VDD"), n_switch("VSS", "VSS", "VSS")))
+        columns.append((p_dummy(), n_dummy()))
         for phase in ("PH1", "PH2"):
             columns.append((Mos("switch_p", gate[phase], phase, "VDD", "VDD", step=SC_STEP),
-                            n_switch(gate[phase], phase, "VSS")))
+                            Mos("switch_n", gate[phase], phase, "VSS", "VSS", step=SC_STEP)))
         caps = [Mim("sc", n("n1"), n("mid")), Mim("sc", n("mid"), n("n4")),
                 Mim("sc", n("p"), n("q3")), Mim("sc", n("p"), n("q4"))]
-        order = ["VDD", n("ph1b"), n("ph2b"), a, n("n1"), n("mid"), n("n4"), n("p"),
-                 n("q3"), n("q4"), b, "PH1", "PH2", "VSS"]
-        return columns, caps, order, (a, b)
+
+        # Over the inverters the clock tracks take rows whose own tracks end
+        # several columns earlier.
+        rows = ["VDD", n("n1"), n("n4"), n("p"), n("q3"), n("q4"), a, b, "VSS"]
+        shared = {n("ph1b"): n("n1"), n("ph2b"): n("p"), "PH1": n("q4"), "PH2": a}
+        buses = {"upper": (n("ph1b"), n("ph2b")), "lower": ("PH1", "PH2")}
+        return columns, caps, rows, shared, buses, (a, b)
 
     def build(self, templates):
         side = self.side
-        columns, caps, order, ends = self.columns()
+        columns, caps, rows, shared, buses, ends = self.columns()
         local = f"{side}_mid"
-        order.remove(local)
         upper, lower, top = (gdstk.Cell(f"sc_{side}_{part}") for part in ("pmos", "nmos", "caps"))
         self.cells = [upper, lower, top]
         block = gdstk.Cell(f"sc_resistor_{side}")
         self.cells.append(block)
+        heights = {}
+        for part, devices in (("upper", [c[0] for c in columns]), ("lower", [c[1] for c in columns])):
+            heights[part] = max(templates[d.key].y1 - templates[d.key].y0 for d in devices if d.key)
+
+        # gate vias on the PMOS buses and just beyond the NMOS
+        for p_device, n_device in columns:
+            if isinstance(p_device, Mos) and p_device.far:
+                bus = buses["upper"].index(p_device.nets["G"])
+                p_device.far_y = heights["upper"] + SC_BUS[bus]
+            if isinstance(n_device, Mos) and n_device.far:
+                n_device.far_y = heights["lower"] + SC_FAR_VIA
 
         # switch columns
-        p_pins, n_pins, ties, x = [], [], [], 0.0
+        p_pins, n_pins, ties, x, centres = [], [], [], 0.0, []
         for p_device, n_device in columns:
             spans = []
             for device in (p_device, n_device):
@@ -489,6 +525,7 @@ class ScBlock:
             left = min(l for l, _ in spans)
             right = max(r for _, r in spans)
             x -= left
+            centres.append(x)
             for device, cell, pins in ((p_device, upper, p_pins), (n_device, lower, n_pins)):
                 if isinstance(device, Tie):
                     pins.append((x, -PIN_G, device.net, MET2))
@@ -497,15 +534,12 @@ class ScBlock:
                     device.draw(cell, x, pins)
             x += right + SC_GAP
         width = x - SC_GAP
-        heights = {}
-        for cell, devices in ((upper, [c[0] for c in columns]), (lower, [c[1] for c in columns])):
-            heights[cell.name] = max(templates[d.key].y1 - templates[d.key].y0 for d in devices if d.key)
 
-        # wells and taps
-        p_tap = heights[upper.name] + 0.8
+        # wells and taps, beyond the phase buses
+        p_tap = heights["upper"] + SC_TAP
         box(upper, NWELL, -0.6, 0.0, width + 0.6, p_tap + 0.9)
         tap_strip(upper, -0.2, width + 0.2, p_tap, "n")
-        n_tap = heights[lower.name] + 0.8
+        n_tap = heights["lower"] + SC_TAP
         tap_strip(lower, -0.2, width + 0.2, n_tap, "p")
         for cell, tie_x in ties:
             tap_y = p_tap if cell is upper else n_tap
@@ -513,20 +547,27 @@ class ScBlock:
             via1(cell, tie_x, -PIN_G)
 
         # rows round the tracks
-        track_y = {net: PIN_G + CHANNEL_GAP + (len(order) - 0.5 - k) * SC_PITCH
-                   for k, net in enumerate(order)}
-        y_upper = PIN_G + 2 * CHANNEL_GAP + len(order) * SC_PITCH + PIN_G
+        track_y = {net: PIN_G + CHANNEL_GAP + (len(rows) - 0.5 - k) * SC_PITCH
+                   for k, net in enumerate(rows)}
+        for net, row in shared.items():
+            track_y[net] = track_y[row]
+        y_upper = PIN_G + 2 * CHANNEL_GAP + len(rows) * SC_PITCH + PIN_G
         block.add(gdstk.Reference(upper, (0, y_upper)))
         block.add(gdstk.Reference(lower, (0, 0), x_reflection=True))
+        bottom = -(n_tap + 0.6 + 1.0)
 
-        # caps above the well, their plates brought down to the tracks on metal 4
+        # caps above the well, their plates brought down to the tracks on
+        # metal 4; the caps end over the last switch, so that no drop lands
+        # among the inverters' clock tracks
         cap_pins, x = [], 0.0
         for cap in caps:
             left, right = cap.measure(templates[cap.key])
             cap.draw(top, x - left, cap_pins)
             x += right - left
+        x_caps = centres[-4] - max(px for px, _, _, _ in cap_pins)
         y_caps = y_upper + p_tap + 0.9 + 1.5 + PIN_G
-        block.add(gdstk.Reference(top, (0, y_caps)))
+        block.add(gdstk.Reference(top, (x_caps, y_caps)))
+        cap_pins = [(px + x_caps, py, net, layer) for px, py, net, layer in cap_pins]
         span = {}
         for px, py, net, _ in cap_pins:
             py += y_caps
@@ -555,22 +596,76 @@ class ScBlock:
                 square(block, VIA2, px, track_y[net], 0.2)
                 span.setdefault(net, []).append(px)
 
-        # tracks, and exits down the side for the nets that leave the block
-        bottom = -(n_tap + 0.6 + 1.0)
-        leaving = list(ends) + list(self.EXTERNAL)
+        # phase buses: metal 2 above the PMOS, metal 3 below the NMOS
+        bus_y, bus_x = {}, {}
+        for net, offset in zip(buses["upper"], SC_BUS):
+            bus_y[net] = y_upper + heights["upper"] + offset
+        for net, offset in zip(buses["lower"], SC_BUS):
+            bus_y[net] = -(heights["lower"] + offset)
+        for p_device, n_device in columns:
+            if isinstance(p_device, Mos) and p_device.far:
+                px, _, net = p_device.far_pin
+                bus_x.setdefault(net, []).append(px)
+            if isinstance(n_device, Mos) and n_device.far:
+                px, py, net = n_device.far_pin
+                box(block, MET2, px - 0.15, bus_y[net], px + 0.15, -py)
+                square(block, MET2, px, bus_y[net], 0.44)
+                square(block, VIA2, px, bus_y[net], 0.2)
+                bus_x.setdefault(net, []).append(px)
+
+        # risers from the inverters up to the PMOS buses, then exits down the
+        # outer side; PH1 and PH2 meet their buses on the way
         self.exits = []
-        for k, net in enumerate(leaving):
+        for k, net in enumerate(list(buses["upper"]) + list(self.EXTERNAL)):
             ex = width + 1.2 + k * 1.0
+            end = bus_y[net] if net in buses["upper"] else bottom - PIN_G
+            box(block, MET2, ex - 0.15, min(end, track_y[net]), ex + 0.15, max(end, track_y[net]))
+            square(block, MET2, ex, track_y[net], 0.44)
+            square(block, VIA2, ex, track_y[net], 0.2)
+            span.setdefault(net, []).append(ex)
+            if net in buses["upper"]:
+                square(block, MET2, ex, bus_y[net], 0.44)
+                bus_x[net].append(ex)
+            elif net in buses["lower"]:
+                square(block, MET2, ex, bus_y[net], 0.44)
+                square(block, VIA2, ex, bus_y[net], 0.2)
+                bus_x[net].append(ex)
+            if net in self.EXTERNAL:
+                self.exits.append((ex, bottom - PIN_G, net))
+
+        # A and B leave on the inner side, beyond the caps
+        inner = min(-1.2, min(px for px, _, _, _ in cap_pins) - 1.0)
+        for k, net in enumerate(ends):
+            ex = inner - 1.0 + k * 1.0
             box(block, MET2, ex - 0.15, bottom - PIN_G, ex + 0.15, track_y[net])
             square(block, MET2, ex, track_y[net], 0.44)
             square(block, VIA2, ex, track_y[net], 0.2)
             self.exits.append((ex, bottom - PIN_G, net))
             span.setdefault(net, []).append(ex)
 
-        # each track runs only between its own pins
+        # each track and bus runs only between its own pins
         for net, xs in span.items():
             box(block, MET3, min(xs) - 0.4, track_y[net] - TRACK_WIDTH / 2, max(xs) + 0.4,
                 track_y[net] + TRACK_WIDTH / 2)
+        for net, xs in bus_x.items():
+            layer = MET2 if net in buses["upper"] else MET3
+            box(block, layer, min(xs) - 0.4, bus_y[net] - TRACK_WIDTH / 2, max(xs) + 0.4,
+                bus_y[net] + TRACK_WIDTH / 2)
+
+        # VDD plate over the PMOS row and its buses, and a VSS strip over the
+        # NMOS tap that hides the lower buses from the stage's channel below
+        reach = [x for xs in bus_x.values() for x in xs]
+        x0 = min(reach) - 1.0
+        vss_x = max(ex for ex, _, net in self.exits if net == "VSS")
+        for y0, y1, x1, tap_y in ((y_upper, y_upper + p_tap + 0.6, width + 0.2, y_upper + p_tap + 0.3),
+                                  (-n_tap - 0.6, -n_tap, vss_x + 0.3, -n_tap - 0.3)):
+            box(block, MET3, x0, y0, x1, y1)
+            count = int((width - x0 - 0.8) / 4.0) + 1
+            for index in range(count + 1):
+                tx = x0 + 0.5 + index * (width - x0 - 0.8) / count
+                via1(block, tx, tap_y)
+                square(block, VIA2, tx, tap_y, 0.2)
+        square(block, VIA2, vss_x, -n_tap - 0.3, 0.2)
         self.block, self.bottom = block, bottom
         (self.x0, _), (self.x1, _) = block.bounding_box()
 
