@@ -170,7 +170,66 @@ named, unless a note says otherwise.
    removing the 12 capacitors (14.0 fF) from the clocks to ga and gb
    themselves leaves -72 mV on both. Each node's PH1 and complement
    couplings are nearly equal (1.38 and 1.34 fF on p) but switch about
-   10 ns apart. The layout is not changed yet.
+   10 ns apart. Note 3.7 gives the redrawn cells.
+
+3.7 Phase buses beyond the switch rows
+   Each SC switch now takes its gate on the far side of its device, from a
+   phase bus beyond its row. ph1b and ph2b run on metal 2 above the PMOS
+   row, under a metal-3 VDD plate tied to the n-well tap, and PH1 and PH2
+   run on metal 3 below the NMOS row, over a metal-3 VSS strip on the
+   substrate tap. The channel between the rows carries only the switched
+   nodes, A, B and the supplies. Clock tracks enter it only over the
+   inverters, on rows whose own tracks end several columns earlier. The
+   capacitors' metal-4 drops cross the PMOS buses over the VDD plate and end
+   over the last switch.
+
+   The extraction of the block's own configuration gives the couplings
+   below for each cell, from each clock to n1, n4, p, q3 and q4 together.
+
+   ================================  ==========  ==========
+   Coupling                          Before      After
+   ================================  ==========  ==========
+   PH1 to switched nodes             3.65 fF     0.22 fF
+   ph1b to switched nodes            3.35 fF     0.22 fF
+   PH2 to switched nodes             3.45 fF     0.17 fF
+   ph2b to switched nodes            4.90 fF     0.17 fF
+   PH1 to p                          1.376 fF    0.047 fF
+   ph1b to p                         1.338 fF    0.050 fF
+   ================================  ==========  ==========
+
+   What remains is each device's own gate contact beside its diffusion.
+   The nodes' total capacitance falls from 11.3, 13.1, 20.7, 18.3 and
+   14.2 fF to 9.7, 10.7, 17.8, 15.0 and 11.6 fF (n1, n4, p, q3, q4).
+
+   Two attempts were made, each measured with signoff sim of the DEVLA
+   configuration on the extracted first stage and the stage-2 schematic,
+   injection at 70 C.
+
+   1. Far-side gates and buses with the PMOS buses on metal 3 and the four
+      capacitors beside the switch columns. The injection bench read
+      7.48 mV at fast (stage 1 -2.01 mV) and 6.96 mV at slow (stage 1
+      -2.84 mV), the highpass bench 0.940 Hz at tt and the noise bench
+      49.06 nV/rtHz at fast. The block grew from 40 to 61 um wide, which
+      moved PH1, PH2 and VDD in the stage's channel, and on side a alone
+      PH1 then faced ga over 62 um (1.44 fF against 0.40 fF to gb). It was
+      not kept.
+   2. The capacitors back above the columns and the PMOS buses on metal 2
+      under the VDD plate, with the stage's channel tracks as before, and a
+      VSS strip under PH2's lower bus, which otherwise faced OUTN's track
+      on side a alone (0.41 fF against 0.08 fF to OUTP). The injection
+      bench reads 2.61 mV at fast and 7.49 mV at slow, where it read 31.99
+      and 14.76 mV, and stage 2's schematic cells now set the figure (stage
+      1 reads -0.55 and -3.22 mV). Stage 1's charge per volt is 7.11 and
+      8.87 fF per volt per cycle, against 7.97 and 9.91. The highpass
+      bench reads 0.849 Hz at tt against 0.956 Hz, the noise bench
+      49.03 nV/rtHz at fast against 49.02, and the stage-1 gain bench
+      19.949 to 19.962 dB over the three corners. The block's own
+      sign-off passes DRC in both decks and LVS, and the planted via fault
+      fails LVS.
+
+   In the stage's channel outside the SC cells PH2's track still runs
+   beside vcmfb (50.7 fF). It was so before this change and is not
+   changed here.
 
 4. Preamplifier stages
 ----------------------
@@ -714,7 +773,8 @@ named, unless a note says otherwise.
    the sinks are interdigitated with dummies, Cin and Cf are per-side unit
    arrays with Cf at the centre and a dummy ring, and the SC resistors are
    mirrored blocks. ga and gb each carry 0.244 um2 of N and 0.267 um2 of P
-   diffusion, as the schematic does with its 0.5 um SC PMOS switches.
+   diffusion, as the schematic does with its 0.5 um SC PMOS switches. The SC
+   switches take their gates from phase buses beyond their rows (note 3.7).
 
 8.2 Gate-node coupling
    The first extraction put 145 fF between ga and OUTN, which adds to Cf,
