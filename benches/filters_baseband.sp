@@ -21,7 +21,7 @@ iref    iref    0     50n
 * Stage-2 output stand-in
 * ------------------------------------------------------------------------------
 * Square carrier of car_amp per side, stepped by step_rel at t_step. Each side
-* goes through 10 kohm into 570 pF, a 28 kHz pole like the stage's closed loop.
+* goes through 10 kohm into 400 pF, a 40 kHz pole like the stage's closed loop.
 vcar    car     0     pulse(-1 1 0 2u 2u {period/2 - 2u} {period})
 bsp     srcp    0     v = {vcm} + {car_amp}*(1 + {step_rel}*(time > {t_step}))*v(car)
 bsn     srcn    0     v = {vcm} - {car_amp}*(1 + {step_rel}*(time > {t_step}))*v(car)
@@ -29,8 +29,8 @@ vstep   stepsize 0    {2*car_amp*step_rel}
 vfull   fullsize 0    {2*car_amp}
 rsp     srcp    s2p   10k
 rsn     srcn    s2n   10k
-csp     s2p     0     570p
-csn     s2n     0     570p
+csp     s2p     0     400p
+csn     s2n     0     400p
 
 * ------------------------------------------------------------------------------
 * Phases through kit inverters

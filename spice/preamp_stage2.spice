@@ -83,8 +83,8 @@ xnoutb    OUTN    yb      VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.2
 
 * Cc returns to the cascode sources, not to ya and yb, so there is no
 * right-half-plane zero near the common-mode crossover.
-xccp      OUTP    fa      sky130_fd_pr__cap_mim_m3_1 w=58 l=58 $ 6.7 pF, sets the closed-loop bandwidth
-xccn      OUTN    fb      sky130_fd_pr__cap_mim_m3_1 w=58 l=58
+xccp      OUTP    fa      sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ 4.7 pF, closed-loop bandwidth near 40 kHz
+xccn      OUTN    fb      sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
