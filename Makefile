@@ -62,7 +62,7 @@ chain: all
 # ------------------------------------------------------------------------------
 # Block benches that no row uses, at typical
 # ------------------------------------------------------------------------------
-BLOCKS := sc_resistor resp_noise filters_ecg filters_baseband testnet_check
+BLOCKS := sc_resistor resp_noise filters_ecg filters_baseband testnet_check conversion
 
 blocks: all
 	@for bench in $(BLOCKS); do $(SIGNOFF) sim signoff/devla.toml $$bench --corner tt || exit 1; done
