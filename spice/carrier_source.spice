@@ -5,32 +5,19 @@
 * Every mirror unit is one 2 by 20 um device (40 um2) at 100 nA, so a unit, a
 * reference and a transfer are the same device and their ratio is a count. The
 * model has no bin above L = 20 um, which sets the unit's shape.
+*
+* Parallel units on the same nets are one instance with m and mult both set to
+* the count. m multiplies the device, and the kit divides its threshold
+* mismatch by sqrt(mult), so the instance keeps the spread of its separate
+* units (one shared draw with m alone would be sqrt(count) too wide).
 .subckt carrier_source RA LA PHC B3 B2 B1 B0 IREF VDD VSS
 
 * ------------------------------------------------------------------------------
 * Reference receiver
 * ------------------------------------------------------------------------------
 * The receiver only scales both polarities, so it takes no part in I+ - I-.
-XMREC0      IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58  $ gm/ID 17, L 8: weak inversion, 50 nA each (pfet_01v8 tt table)
-XMREC1      IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMREC2      IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMREC3      IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY0    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58  $ sixteen receiver units, 800 nA into the NMOS reference; a wider device falls in another model bin
-XMCOPY1    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY2    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY3    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY4    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY5    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY6    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY7    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY8    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY9    CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY10   CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY11   CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY12   CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY13   CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY14   CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMCOPY15   CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMREC       IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4   $ gm/ID 17, L 8: weak inversion, 50 nA a unit (pfet_01v8 tt table)
+XMCOPY      CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ sixteen receiver units, 800 nA into the NMOS reference; a wider device falls in another model bin
 
 * ------------------------------------------------------------------------------
 * NMOS reference, 8 units
@@ -39,14 +26,7 @@ XMCOPY15   CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=
 * unit drain sits near 0.2 V, above Vdsat at every corner.
 XRCN       CN     GN     VSS  sky130_fd_pr__res_high_po w=0.35 l=250  $ about 250 kohm, 0.2 V at 800 nA
 XMNCREF     GN     CN     NREFT  VSS  sky130_fd_pr__nfet_01v8 w=8     l=1     ad=2.32 as=2.32 pd=16.58 ps=16.58  $ gm/ID 22, L 1: weak-inversion cascode, eight unit cascodes (nfet_01v8 tt table)
-XMNREF0     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit: 2/20, 40 um2, gm/ID 15 at 100 nA (nfet_01v8 tt table, L 16 row)
-XMNREF1     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNREF2     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNREF3     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNREF4     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNREF5     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNREF6     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNREF7     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNREF      NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  mult=8   $ unit: 2/20, 40 um2, gm/ID 15 at 100 nA (nfet_01v8 tt table, L 16 row)
 
 * ------------------------------------------------------------------------------
 * NMOS to PMOS transfer, 7 units and a tail of 1
@@ -55,13 +35,7 @@ XMNREF7     NREFT  GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad
 * level shift lifts XP about 0.6 V above GP, so the transfer cascode keeps its
 * VDS at 1.6 V, and the tail's drop across XRCP sets the PMOS cascode gate.
 XMNCTR      XP     CN     NTRT   VSS  sky130_fd_pr__nfet_01v8 w=7     l=1     ad=2.03 as=2.03 pd=14.58 ps=14.58  $ seven unit cascodes
-XMNTR0      NTRT   GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNTR1      NTRT   GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNTR2      NTRT   GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNTR3      NTRT   GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNTR4      NTRT   GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNTR5      NTRT   GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNTR6      NTRT   GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNTR       NTRT   GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=7  mult=7
 XMNLS       XP     XP     GP     VSS  sky130_fd_pr__nfet_01v8 w=2     l=2     ad=0.58 as=0.58 pd=4.58 ps=4.58  $ gm/ID 22, L 2: level shift
 XRCP       GP     CP     VSS  sky130_fd_pr__res_high_po w=0.35 l=1000  $ about 1 Mohm, 0.1 V at 100 nA
 XMNTAIL     CP     GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ one unit; its drain sits at CP, 0.25 V or more
@@ -70,34 +44,16 @@ XMNTAIL     CP     GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad
 * PMOS reference, 8 units
 * ------------------------------------------------------------------------------
 XMPCREF     XP     CP     PREFT  VDD  sky130_fd_pr__pfet_01v8 w=16    l=1     ad=4.64 as=4.64 pd=32.58 ps=32.58  $ gm/ID 16, L 1: weak-inversion cascode, eight unit cascodes (pfet_01v8 tt table)
-XMPREF0     PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58  $ unit: 2/20, 40 um2, gm/ID 10 at 100 nA (pfet_01v8 tt table, L 16 row)
-XMPREF1     PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPREF2     PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPREF3     PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPREF4     PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPREF5     PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPREF6     PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPREF7     PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMPREF      PREFT  GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  mult=8   $ unit: 2/20, 40 um2, gm/ID 10 at 100 nA (pfet_01v8 tt table, L 16 row)
 
 * ------------------------------------------------------------------------------
 * PMOS output units
 * ------------------------------------------------------------------------------
-* Bits interleaved in the order of a common-centroid row: 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3
-XMPO3_0     PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO2_0     PD2    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO3_1     PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO1_0     PD1    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO3_2     PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO2_1     PD2    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO3_3     PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO0_0     PD0    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO3_4     PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO2_2     PD2    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO3_5     PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO1_1     PD1    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO3_6     PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO2_3     PD2    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMPO3_7     PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The units of the four bits are drawn in a common-centroid row: 3 2 3 1 3 2 3 0 3 2 3 1 3 2 3
+XMPO3       PD3    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  mult=8
+XMPO2       PD2    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  mult=4
+XMPO1       PD1    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  mult=2
+XMPO0       PD0    GP     VDD    VDD  sky130_fd_pr__pfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  mult=1
 XMPOC3      PB     CP3    PD3    VDD  sky130_fd_pr__pfet_01v8 w=16    l=1     ad=4.64 as=4.64 pd=32.58 ps=32.58  $ one 2/1 unit cascode per output unit
 XMPOC2      PB     CP2    PD2    VDD  sky130_fd_pr__pfet_01v8 w=8     l=1     ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMPOC1      PB     CP1    PD1    VDD  sky130_fd_pr__pfet_01v8 w=4     l=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -106,21 +62,10 @@ XMPOC0      PB     CP0    PD0    VDD  sky130_fd_pr__pfet_01v8 w=2     l=1     ad
 * ------------------------------------------------------------------------------
 * NMOS output units
 * ------------------------------------------------------------------------------
-XMNO3_0     ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO2_0     ND2    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO3_1     ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO1_0     ND1    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO3_2     ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO2_1     ND2    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO3_3     ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO0_0     ND0    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO3_4     ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO2_2     ND2    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO3_5     ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO1_1     ND1    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO3_6     ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO2_3     ND2    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNO3_7     ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNO3       ND3    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8  mult=8
+XMNO2       ND2    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=4  mult=4
+XMNO1       ND1    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=2  mult=2
+XMNO0       ND0    GN     VSS    VSS  sky130_fd_pr__nfet_01v8 w=2     l=20    ad=0.58 as=0.58 pd=4.58 ps=4.58 m=1  mult=1
 XMNOC3      NB     CN3    ND3    VSS  sky130_fd_pr__nfet_01v8 w=8     l=1     ad=2.32 as=2.32 pd=16.58 ps=16.58  $ one 1/1 unit cascode per output unit
 XMNOC2      NB     CN2    ND2    VSS  sky130_fd_pr__nfet_01v8 w=4     l=1     ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNOC1      NB     CN1    ND1    VSS  sky130_fd_pr__nfet_01v8 w=2     l=1     ad=0.58 as=0.58 pd=4.58 ps=4.58
