@@ -383,6 +383,47 @@ named, unless a note says otherwise.
    machine with 2 runs at once). Either is far above the 2 CPU-minutes that a row may add
    to the CI run, so the figure has no row and is kept as a make target.
 
+4.15 Stage-2 compensation and the carrier's conversion
+   The test-mode amplitude read -15.89 % at slow, -8.01 % at tt and
+   -2.54 % at fast (testmode bench, sign-off run of effe542, extracted
+   first stage). The conversion bench holds the analog core without the
+   sequencer and demodulates both stage outputs by the PHI sign over 19
+   carrier periods. It read 36.54, 36.01 and 36.91 dB from RA and LA to the
+   stage-2 output at tt, slow and fast, within 0.13 dB of the chain bench's
+   respiration gain, in about 3 CPU-minutes. With stage bandwidths of 75.8
+   and 28.1 kHz (loops bench, tt) the two-pole conversion of DEVLA
+   architecture, section 5 is -3.04 dB, and the bench read -3.32 dB against
+   the 39.86 dB midband gain, so stage 2 also slewed. A 0.675 V step per
+   side at 28 kHz needs about 0.8 uA in each 6.7 pF Cc, and the cascode
+   branch carries 0.9 uA. Each Cc is now one 48.5 um MIM square (4.7 pF),
+   which raises stage 2's closed-loop bandwidth and slew rate by 1.43 at no
+   current. An output stage of 1.8 uA a side with the same Cc read the same
+   conversion within 0.01 dB at slow, so that current was not added. The
+   table below gives the figures before and after (signoff sim of the DEVLA
+   configuration, extracted first stage as drawn before note 3.7,
+   schematic elsewhere).
+
+   ====================================  ===============  ===============  ===============
+   Figure                                tt               slow             fast
+   ====================================  ===============  ===============  ===============
+   stage-2 bandwidth (loops), kHz        28.1 to 40.1     24.2 to 34.5     32.9 to 47.0
+   conversion (conversion bench), dB     36.54 to 37.33   36.01 to 36.97   36.91 to 37.57
+   testmode amplitude error, %           -8.01 to 1.11    -15.89 to -5.59  -2.54 to 5.24
+   stage-2 CM phase margin (loops), deg  80.7 to 76.1     82.9 to 78.6     79.6 to 74.6
+   ====================================  ===============  ===============  ===============
+
+   The loops bench reads stage 1 into stage 2's input, which now holds its
+   virtual ground to a higher frequency, so stage 1's reading falls from
+   75.8 to 61.3 kHz at tt. The signal and common-mode stability rows,
+   stage2_loaded_gain (19.98, 19.98 and 19.97 dB), ecg_gain (39.85, 39.83
+   and 39.86 dB), highpass_corner (0.956, 0.909 and 0.947 Hz) and
+   input_noise_9k5 at fast (49.03 nV/rtHz) hold in the same runs. At
+   fast_rc_high the conversion bench reads 36.57 dB against 35.50 dB
+   (benches/crossings.toml), which puts the test-mode amplitude near -9 %
+   (estimate, testmode not run there). The chain at slow, startup, cmrr,
+   injection and the common-mode loops under mismatch were not run on this
+   change outside CI.
+
 5. Low-passes
 -------------
 
@@ -663,7 +704,7 @@ named, unless a note says otherwise.
    see only MIM capacitors, so the cause is not found.
 
 6.13 CPU budget
-   The whole CI run must fit in 150 CPU-minutes. Three attempts were
+   The whole CI run must fit in 150 CPU-minutes. Four attempts were
    made, and the run is still several times over.
 
    1. A charge tolerance of 1 pC cut the whole-chain time points by three
@@ -677,6 +718,9 @@ named, unless a note says otherwise.
       testmode decks (note 6.7), a start-up run of 32 ms, and an injection
       run of 6.25 ms (note 6.12). The default tolerances cost 1.34 times
       the loose ones.
+   4. Carrier mirror units merged into one device each (note 6.15) cut the
+      chain's run by about 4 %. A single-core respiration fit (note 6.14)
+      did not agree with the twin core, so the twin core stays.
 
    The cost is set by the carrier edges. With the carrier on, each of the
    38 edges a millisecond takes about 100 time points while the stages
@@ -691,6 +735,49 @@ named, unless a note says otherwise.
    (the carrier's parallel mirror units as one device with a multiplier
    would remove about 60 of its 124 MOSFETs), a respiration step measured
    without the twin core, and shorter sine fits once their error is known.
+
+6.14 Respiration step without the twin core
+   A single-core chain deck was tried with the step at 21 ms, 5 ms after
+   PRECHARGE ends, and the I output fitted over 17 to 32.5 ms with an
+   offset, the drift, the ECG's harmonics, the baseband's settling and the
+   body model's ramp through the baseband's poles. A diagnostic copy kept
+   the twin core, so both figures come from one run (chain bench, tt,
+   schematic with the extracted first stage). The twin difference, fitted
+   with the ramp through two poles (1.887 and 0.119 ms, 0.028 uV rms
+   residual), read 99.52 uV, or 36.433 dB. The single I output carries 130
+   to 250 uV rms of chopped ECG at 9.5 kHz and a 1 kHz pattern from PH1 and
+   PH2. A fit of the raw samples read 10.31 dB (residual 173 uV). After a
+   2 ms moving average the residual fell to about 0.35 uV, but the
+   baseband's settling after PRECHARGE (about 600 uV) and the ECG
+   feedthrough left the step poorly determined. The table gives the fits
+   of the diagnostic run.
+
+   ============================================  ===================
+   Fit                                           Step error
+   ============================================  ===================
+   free time constants, 0 to 2 harmonics         -1.13 to +8.2 dB
+   twin's time constants, 0 to 2 harmonics       -2.1 to +1.0 dB
+   same fits on the twin core alone              -21 to +12 uV step
+   ============================================  ===================
+
+   With a 4 mV ECG the single-core deck read 65 to 105 uV. The single-core
+   run took about 37 CPU-minutes against 95 for the twin deck, both on the
+   same loaded machine. The fit does not agree within 0.05 dB, so the
+   chain bench keeps the twin core and the single-core deck is not kept.
+
+6.15 Carrier units as one device
+   Every group of parallel carrier mirror units is now one device with m
+   and mult both set to the unit count, so the carrier source has 64
+   MOSFETs instead of 124. The kit's model file divides the threshold
+   mismatch of nfet_01v8 and pfet_01v8 by sqrt(l w mult), while m alone
+   would give one shared draw sqrt(N) too wide. Over 400 draws of an
+   operating point, eight separate nfet 2/20 units gave a current spread
+   of 0.480 % against 0.478 % merged (1.370 % with m alone). The carrier
+   and resp_noise benches at tt read the same to every printed digit. Over
+   300 samples of the carrier bench the imbalance sigma was 8.65 nA
+   separate and 8.98 nA merged, and carrier_imbalance over the 30 samples
+   of its row read 32.90 and 30.93 nA. A 12 ms twin-core chain run at tt
+   took 818 instead of 855 CPU-seconds.
 
 7. Whole chain
 --------------
@@ -743,12 +830,27 @@ named, unless a note says otherwise.
    after PRECHARGE (tens of microvolts) does not matter there.
 
 7.5 Check at reltol 1e-6
-   The chain and testmode decks at tt were started by hand from signoff's
-   decks with reltol 1e-6, the default charge tolerance and signoff's
-   .spiceinit, alongside the sign-off runs on a shared machine. After
-   50 minutes each had about 6 CPU-minutes and they were stopped, so the
-   check at tt and slow is not made. The 14 ms comparison of note 6.6 is
-   the only tolerance check of the whole chain.
+   The testmode and chain decks were run by signoff sim of a copy of the
+   DEVLA configuration at commit b2ec4b9 whose two decks add reltol 1e-6,
+   with the default charge tolerance and a patience of 10, on the extracted
+   first stage. The figures below compare them with the sign-off run of
+   effe542, whose circuits are the same.
+
+   ==========================  ==================  ==================
+   Figure                      reltol 1e-6         default tolerances
+   ==========================  ==================  ==================
+   testmode, tt, %             -8.006              -8.011
+   testmode, slow, %           -16.087             -15.89
+   ==========================  ==================  ==================
+
+   The test-mode amplitude agrees within 0.25 % at both corners, inside
+   the 1 % that the check allows. Each tight testmode run took about
+   200 CPU-minutes on a shared machine (3.5 hours of wall time), between
+   five and six times the default run. The chain with the 4 mV
+   ECG at tt was stopped after 202 CPU-minutes unfinished, and the chain
+   at slow was not started, so the respiration and ECG gains are not
+   checked at reltol 1e-6. The 14 ms comparison of note 6.6 is the only
+   tolerance check of the chain.
 
 7.6 Start-up band test on the raw waveforms
    The startup bench took each output's last exit from its band on the raw
