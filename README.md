@@ -19,7 +19,7 @@ checked in Magic and netgen.
 
 ```
  RA,LA --+--> preamp_stage1 --> preamp_stage2 --+--> ecg_lpf ----------------------> ECGP/N
-         |    x10, SC bias      x10, 28 kHz,    +--> demodulator(PHI) --> baseband_lpf --> IOUTP/N
+         |    x10, SC bias      x10, 40 kHz,    +--> demodulator(PHI) --> baseband_lpf --> IOUTP/N
          |    drawn             two-stage OTA   |                         100 Hz
          |                                      +--> demodulator(PHQ) --> baseband_lpf --> QOUTP/N
          +<-- carrier_source (4-bit P and N mirrors, PHC bridge)
@@ -78,6 +78,28 @@ run, are listed with their reasons in `signoff/pending`, which CI prints.
 | stage2_loaded_gain | stage2_loaded.gain_db | 19.5 to 20.5 | dB | 19.98 | 19.98 | 19.96 | schematic |
 
 <!-- end of results -->
+
+Three changes came after that run, and the table does not show them yet.
+The SC cells of the drawn first stage take their gates from phase buses
+beyond their switch rows (design notes, note 3.7), stage 2's compensation
+capacitors are 4.7 pF instead of 6.7 pF (note 4.15), and the carrier
+source's parallel units are one device each (note 6.15). The figures
+below come from `signoff sim` of single benches of `signoff/devla.toml`
+(extracted first stage, schematic elsewhere), each bench on the change
+named.
+
+| Row | Change | tt | slow | fast |
+|---|---|---|---|---|
+| input_dc_shift (mV, 70 C) | SC phase buses | n/a | 7.49 | 2.61 |
+| highpass_corner (Hz) | SC phase buses | 0.849 | not run | not run |
+| input_noise_9k5 (nV/rtHz) | SC phase buses | not run | not run | 49.03 |
+| testmode_amplitude (%) | stage-2 compensation | 1.11 | -5.59 | 5.24 |
+| stage2_loaded_gain (dB) | stage-2 compensation | 19.98 | 19.98 | 19.97 |
+| ecg_gain (dB) | stage-2 compensation | 39.85 | 39.83 | 39.86 |
+| carrier_imbalance (nA, 30 samples) | carrier units merged | 30.93 (largest) | n/a | n/a |
+
+A CI run of commit 8f53824, which holds all three, was started in a fresh
+clone with an empty HOME. Its figures are not in this README.
 
 The figure below shows the ECG and I outputs of that run's chain bench at tt
 (2 mV ECG at 20 Hz, full code from 9 ms, 1 ohm step at 10 ms).
