@@ -148,7 +148,7 @@ Each was checked by the shortest run that shows it.
 3. Changes after the review
 ---------------------------
 
-The first cut departs from the plan in three places. Each was checked
+The first cut departs from the plan in four places. Each was checked
 against the cases that the plan's choice was meant to cover.
 
 .. list-table::
@@ -176,6 +176,12 @@ against the cases that the plan's choice was meant to cover.
      - A pair at gm/ID 8 to 10 leaves its tail under 0.1 V at 1.6 V. The
        degeneration gives the same linear range.
      - loops bench (bandwidth per corner); chain and testmode
+   * - Stage 2's compensation capacitors are 4.7 pF, which sets its closed
+       loop near 40 kHz at tt instead of the plan's 28 kHz.
+     - At 28 kHz stage 2 also slewed on the carrier edges, and the test-mode
+       amplitude read -15.89 % at slow (DEVLA design notes, note 4.15).
+     - conversion, loops, stage2_loaded, ecg and testmode benches at tt,
+       slow and fast
 
 4. Review of the first cut
 --------------------------
