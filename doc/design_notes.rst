@@ -227,6 +227,11 @@ named, unless a note says otherwise.
       sign-off passes DRC in both decks and LVS, and the planted via fault
       fails LVS.
 
+   In the CI run of commit 8f53824 (extracted first stage) the highpass
+   bench reads 0.849, 0.845 and 0.831 Hz at tt, slow and fast, so the
+   stage-1 high-pass holds at least 15 % below its 1 Hz limit again
+   (note 3.5).
+
    In the stage's channel outside the SC cells PH2's track still runs
    beside vcmfb (50.7 fF). It was so before this change and is not
    changed here.

@@ -86,20 +86,22 @@ capacitors are 4.7 pF instead of 6.7 pF (note 4.15), and the carrier
 source's parallel units are one device each (note 6.15). The figures
 below come from `signoff sim` of single benches of `signoff/devla.toml`
 (extracted first stage, schematic elsewhere), each bench on the change
-named.
+named, except where the CI run below is named.
 
 | Row | Change | tt | slow | fast |
 |---|---|---|---|---|
 | input_dc_shift (mV, 70 C) | SC phase buses | n/a | 7.49 | 2.61 |
-| highpass_corner (Hz) | SC phase buses | 0.849 | not run | not run |
-| input_noise_9k5 (nV/rtHz) | SC phase buses | not run | not run | 49.03 |
+| highpass_corner (Hz) | all three, CI run of 8f53824 | 0.849 | 0.845 | 0.831 |
+| input_noise_9k5 (nV/rtHz) | all three, CI run of 8f53824 | 49.57 | 50.90 | 49.04 |
 | testmode_amplitude (%) | stage-2 compensation | 1.11 | -5.59 | 5.24 |
 | stage2_loaded_gain (dB) | stage-2 compensation | 19.98 | 19.98 | 19.97 |
 | ecg_gain (dB) | stage-2 compensation | 39.85 | 39.83 | 39.86 |
 | carrier_imbalance (nA, 30 samples) | carrier units merged | 30.93 (largest) | n/a | n/a |
 
 A CI run of commit 8f53824, which holds all three, was started in a fresh
-clone with an empty HOME. Its figures are not in this README.
+clone with an empty HOME. The rows marked with it come from its benches
+that had ended (run logs of its build folder). Its verdict and the rest of
+its figures are not in this README.
 
 The figure below shows the ECG and I outputs of that run's chain bench at tt
 (2 mV ECG at 20 Hz, full code from 9 ms, 1 ohm step at 10 ms).
