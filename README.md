@@ -93,7 +93,8 @@ named, except where the CI run below is named.
 | input_dc_shift (mV, 70 C) | SC phase buses | n/a | 7.49 | 2.61 |
 | highpass_corner (Hz) | all three, CI run of 8f53824 | 0.849 | 0.845 | 0.831 |
 | input_noise_9k5 (nV/rtHz) | all three, CI run of 8f53824 | 49.57 | 50.90 | 49.04 |
-| testmode_amplitude (%) | stage-2 compensation | 1.11 | -5.59 | 5.24 |
+| testmode_amplitude (%) | all three, CI run of 8f53824 | 0.914 | -5.574 | 4.785 |
+| startup (ms) | all three, CI run of 8f53824 | 11.68 | not ended | not ended |
 | stage2_loaded_gain (dB) | stage-2 compensation | 19.98 | 19.98 | 19.97 |
 | ecg_gain (dB) | stage-2 compensation | 39.85 | 39.83 | 39.86 |
 | carrier_imbalance (nA, 30 samples) | carrier units merged | 30.93 (largest) | n/a | n/a |
