@@ -8,12 +8,12 @@ conversion: carrier conversion of the analog core at full code
 * to the baseband low-pass, so the figure needs no baseband settling and the
 * run covers 4.6 ms in place of the chain bench's 32.5 ms.
 
+.param t_phases = {5/9.5k}
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
+.include $ROOT/benches/phases.spice
 .include $ROOT/benches/body_model.spice
 
-.param tcar     = {1/9.5k}
-.param t_phases = {5/9.5k}
 .param t_settle = 0.3m
 .param t_code   = 0.51m
 .param t_pre    = 3m
@@ -37,16 +37,7 @@ vhalf   half    0       {vdd/2}
 * ------------------------------------------------------------------------------
 * Phases through kit inverters
 * ------------------------------------------------------------------------------
-vphc    phcin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
-vphi    phiin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
-vphq    phqin   0  pulse({vdd} 0 {t_phases+tcar/4} 5n 5n {tcar/2-5n} {tcar})
-vph1    ph1in   0  pulse({vdd} 0 10u 5n 5n 480u 1m)
-vph2    ph2in   0  pulse({vdd} 0 510u 5n 5n 480u 1m)
-xphc    phcin   0 0 vbench vbench phc   sky130_fd_sc_hd__inv_1
-xphi    phiin   0 0 vbench vbench phi   sky130_fd_sc_hd__inv_1
-xphq    phqin   0 0 vbench vbench phq   sky130_fd_sc_hd__inv_1
-xph1    ph1in   0 0 vbench vbench ph1   sky130_fd_sc_hd__inv_1
-xph2    ph2in   0 0 vbench vbench ph2   sky130_fd_sc_hd__inv_1
+xphases phcin phiin phqin ph1in ph2in phc phi phq ph1 ph2 vbench phase_drivers
 
 * ------------------------------------------------------------------------------
 * Sequencer outputs

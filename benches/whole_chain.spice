@@ -8,17 +8,11 @@
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
-
-.param tcar = {1/9.5k}
+.include $ROOT/benches/phases.spice
 
 * ------------------------------------------------------------------------------
-* Phase and control sources
+* Control sources
 * ------------------------------------------------------------------------------
-vphc    phcin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
-vphi    phiin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
-vphq    phqin   0  pulse({vdd} 0 {t_phases+tcar/4} 5n 5n {tcar/2-5n} {tcar})
-vph1    ph1in   0  pulse({vdd} 0 10u 5n 5n 480u 1m)
-vph2    ph2in   0  pulse({vdd} 0 510u 5n 5n 480u 1m)
 vrst    rstin   0  pwl(0 {vdd*supply_start} 100u {vdd} {t_reset} {vdd} {t_reset+10n} 0)
 vtest   testin  0  {vdd*(1-test_mode)}
 vcode   codein  0  0
@@ -36,11 +30,7 @@ ibias   vbench  ibias   {ibias}
 vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} 100u {vcm})
 rvcm    vcmsrc  VCM     100
 
-xphc    PHCIN  0 0 vbench vbench phc   sky130_fd_sc_hd__inv_1
-xphi    PHIIN  0 0 vbench vbench phi   sky130_fd_sc_hd__inv_1
-xphq    PHQIN  0 0 vbench vbench phq   sky130_fd_sc_hd__inv_1
-xph1    PH1IN  0 0 vbench vbench ph1   sky130_fd_sc_hd__inv_1
-xph2    PH2IN  0 0 vbench vbench ph2   sky130_fd_sc_hd__inv_1
+xphases PHCIN PHIIN PHQIN PH1IN PH2IN phc phi phq ph1 ph2 vbench phase_drivers
 xrst    RSTIN  0 0 vbench vbench rstn  sky130_fd_sc_hd__inv_1
 xtest   TESTIN 0 0 vbench vbench test  sky130_fd_sc_hd__inv_1
 xcode3  CODEIN 0 0 vbench vbench code3 sky130_fd_sc_hd__inv_1
@@ -70,11 +60,7 @@ ibias   vbench  ibias   {ibias}
 vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} 100u {vcm})
 rvcm    vcmsrc  VCM     100
 
-xphc    PHCIN  0 0 vbench vbench phc   sky130_fd_sc_hd__inv_1
-xphi    PHIIN  0 0 vbench vbench phi   sky130_fd_sc_hd__inv_1
-xphq    PHQIN  0 0 vbench vbench phq   sky130_fd_sc_hd__inv_1
-xph1    PH1IN  0 0 vbench vbench ph1   sky130_fd_sc_hd__inv_1
-xph2    PH2IN  0 0 vbench vbench ph2   sky130_fd_sc_hd__inv_1
+xphases PHCIN PHIIN PHQIN PH1IN PH2IN phc phi phq ph1 ph2 vbench phase_drivers
 
 xcore   VDD 0 ibias VCM RA LA phc phi phq ph1 ph2
 +       SETTLE PRECHARGE TEST_EN SHUNT B3 B2 B1 B0
