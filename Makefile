@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all layout layout_plot check chain blocks crossings crossing_runs cmfb_mismatch pytest sizing clean
+.PHONY: all layout layout_plot check chain blocks crossings crossing_runs cmfb_mismatch pytest sizing area clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -114,3 +114,10 @@ sizing:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Area: drawn first stage and estimates for the blocks not drawn
+# ------------------------------------------------------------------------------
+area: $(LAYOUT)
+	$(PYTHON) tools/area_estimate.py $(wildcard spice/*.spice) \
+	    --top devla_core --drawn preamp_stage1 --gds $(LAYOUT)

@@ -59,3 +59,27 @@ def test_logs_fill_a_row_with_a_stopped_corner(tmp_path):
     table = results_table.render(rows, values)
     line = next(line for line in table.splitlines() if line.startswith("| ecg_gain "))
     assert "| 39.04 | no value | 38.18 |" in line
+
+
+def test_datasheet_table_gives_least_and_greatest(tmp_path):
+    rows = results_table.read_rows(LIMITS)
+    values = results_table.read_values(os.path.join(CASES, "values_small.csv"))
+    table = results_table.render_rst(rows, values)
+    lines = table.splitlines()
+    start = lines.index("   * - ecg_gain")
+    entries = [line.split("- ", 1)[1] for line in lines[start + 1:start + 9]]
+    assert entries[:3] == ["39 to 41", "dB", "39.69"]
+    assert entries[3:5] == ["39.71", "40.2"]
+    assert entries[5:7] == ["39.69", "40.2"]
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text(f"Head\n\n{results_table.RST_BEGIN}\n\nold\n\n{results_table.RST_END}\n\nTail\n")
+    results_table.splice(str(sheet), table, results_table.RST_BEGIN, results_table.RST_END)
+    text = sheet.read_text()
+    assert "old" not in text and "   * - ecg_gain" in text and text.endswith("Tail\n")
+
+
+def test_datasheet_without_markers_fails(tmp_path):
+    sheet = tmp_path / "sheet.rst"
+    sheet.write_text("no markers here\n")
+    with pytest.raises(ValueError):
+        results_table.splice(str(sheet), "table", results_table.RST_BEGIN, results_table.RST_END)
