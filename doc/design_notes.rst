@@ -1027,6 +1027,13 @@ the table below through tools/crossings_table.py. The target is not part of
    stays open. The other whole-chain benches (chain, startup, cmrr) and
    the highpass and injection benches were not run at the crossings.
 
+   After stage 2's compensation was cut to 4.7 pF (note 4.15), the same
+   testmode run at fast_rc_high (commit 56dc762, extracted first stage as
+   drawn after note 3.7) reads -8.29 %, with an I amplitude of 4894 uV
+   against a prediction of 5336 uV and a switched step of 49.9 ohm. The
+   conversion bench had put it near -9 %. The row now holds at that
+   crossing with 6.7 % to spare. The run took 1669 CPU-seconds.
+
 9.3 Stage-1 input node at 70 C in held benches
    The stage1_gain and noise benches hold the SC switches, so the stage-1
    input nodes sit where their junction leakages balance. At 70 C that is
