@@ -44,7 +44,8 @@ module sequencer #(
     // The code stays at zero through SETTLE and for one cycle after it, so no
     // stage stores the carrier on its input capacitors when it is released.
     // PRECHARGE holds the baseband low-passes fast until the demodulated
-    // baseline of the applied code has settled.
+    // baseline of the applied code has settled. Its count runs from the edge
+    // that applies the code, so it is released PRECHARGE_CYCLES edges later.
     always_ff @(posedge ph1 or negedge rst_n) begin
         if (!rst_n) begin
             test_en         <= 1'b0;
@@ -66,10 +67,9 @@ module sequencer #(
             b               <= 4'd0;
         end else begin
             b               <= test_en ? 4'hf : code;
-            if (precharge_count != 0) begin
+            precharge_n     <= precharge_count == 0;
+            if (precharge_count != 0)
                 precharge_count <= precharge_count - 1'b1;
-                precharge_n     <= precharge_count == 1;
-            end
         end
     end
 
