@@ -13,9 +13,9 @@ export SYNTH_HDL_FRONTEND = slang
 # ------------------------------------------------------------------------------
 # Corners
 # ------------------------------------------------------------------------------
-# The kit has no 2.0 V library, so the fast corner is the 1.95 V one. Both
-# libraries are taken at -40 C, which is the slower ss and the faster ff
-# register at the same supply.
+# The kit has no 2.0 V library, and the fast corner takes the 1.95 V one.
+# Both are the -40 C libraries, because at these supplies the ss cells are
+# slower cold than hot and the ff registers are faster cold.
 LIBERTY                   = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS            = slow fast
 export SLOW_LIB_FILES     = $(LIBERTY)/sky130_fd_sc_hd__ss_n40C_1v60.lib
