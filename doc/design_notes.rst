@@ -87,6 +87,48 @@ named, unless a note says otherwise.
    separate PRECHARGE output stays asserted for 8 PH1 cycles after the code
    is applied.
 
+2.4 PRECHARGE length
+   PRECHARGE stayed asserted for 7 PH1 cycles after the code was applied,
+   because its count started on the edge that applied the code. It is now
+   released PRECHARGE_CYCLES edges after that edge, on the 17th PH1 edge
+   after reset or a mode change, so the baseband is held fast 1 ms longer.
+   The logic bench read 592 failures on the previous RTL (403 with SHUNT
+   every 16 cycles, 189 with every 64) and 0 after the change (logic
+   bench, RTL in Icarus). PRECHARGE now ends at about 17.01 ms in the chain
+   run, just after its step window opens at 17 ms. The twin core sees the
+   same release, so the difference that carries the step is not moved by
+   it, and the chain's step_drift_uv figure would show a residue. In the
+   testmode run PRECHARGE ends at about 20 ms, 4 ms before the open window.
+
+2.5 Logic bench
+   A behavioural reference of the sequencer counts PH1 edges since reset or
+   the last mode change and gives SETTLE, PRECHARGE, the code and SHUNT from
+   that count. The testbench compares the RTL with it after every PH1 edge
+   and every RST_N change, with directed cases (power-on, code changes, test
+   entry and exit, reset while running and during SETTLE and PRECHARGE, a
+   one-cycle TEST pulse, a glitch between edges) and then 20000 cycles of
+   random stimulus with a fixed seed, at SHUNT_CYCLES 16 and at the plan's
+   64. It also checks that the code is 0 while SETTLE is asserted and on the
+   edge that releases it. The clean run read 0 failures in 20614 and 21202
+   checks, and the planted settle-order fault read 3708. The reset test
+   samples the outputs before the first PH1 edge, while reset is held,
+   after release and after a reset while running, and read 0 unknown bits
+   in 140 samples. A copy with PRECHARGE's reset removed read 15 unknown
+   bits. The bench takes about 3 CPU-seconds.
+
+2.6 Sequencer flow
+   The stock OpenROAD flow for sky130hd takes the sequencer to a routed
+   and filled layout of 82 cells (1018 um2 after synthesis) on a 70 by
+   70 um die, with the slow corner from ss at 1.60 V and the fast corner
+   from ff at 1.95 V (the kit has no 2.0 V library), both at -40 C because
+   at these supplies the ss cells are slower cold and the ff registers
+   faster cold, a 5 % derate, 20 % port budgets on the 1 kHz PH1 period and
+   a hold margin of 0.1 ns that covers the missing 2.0 V library. Timed one
+   corner a session on the extracted routed layout, the worst slack is
+   0.2134 ns (hold at fast) and 0.7105 ns at slow, with no routing, antenna
+   or KLayout DRC violations. One typical OpenRCX rule set serves both
+   corners. The run takes about 2.2 CPU-minutes and 105 s on two threads.
+
 3. SC resistor
 --------------
 

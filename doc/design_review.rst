@@ -36,7 +36,8 @@ gives each finding, its severity, the fix taken and the run that covers it.
      - The sequencer holds the code at 0 through SETTLE and applies it one PH1
        cycle after release.
      - chain, testmode and startup benches with the RTL in the loop; the
-       self-checking logic bench is not built yet
+       logic bench checks the order cycle by cycle against a reference
+       model
    * - 3
      - With one pole the respiration budget is 1 dB optimistic, and a 20 kHz
        stage 2 starts test mode at -13%.
@@ -281,9 +282,9 @@ The review found no fault that blocks a row. It read the SHUNT period at
        applied, not 8, because its count starts on the edge that applies
        the code.
      - minor
-     - Not fixed. The follower lands within 1.7 ms, so 7 cycles are
-       enough. Listed open.
-     - chain and startup benches; the logic bench is not built
+     - Fixed: PRECHARGE is released 8 cycles after the edge that applies
+       the code (DEVLA design notes, note 2.4).
+     - logic bench; chain and startup benches
 
 Cases worked through without a fault: carrier headroom of every unit and
 cascode at the three corners (smallest margin 71 mV), the self-biased PMOS

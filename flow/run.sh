@@ -7,8 +7,13 @@ set -u
 
 root=$(pwd)
 work=$root/build/flow
-: "${FLOW_HOME:?FLOW_HOME must name the OpenROAD flow scripts}"
-: "${PDK_ROOT:?PDK_ROOT must name the kit}"
+FLOW_HOME=${FLOW_HOME:-/opt/orfs/flow}
+PDK_ROOT=${PDK_ROOT:-/opt/pdk}
+export FLOW_HOME PDK_ROOT
+if [ ! -f "$FLOW_HOME/Makefile" ] || [ ! -d "$PDK_ROOT/sky130A" ]; then
+    echo "run.sh: no flow scripts in $FLOW_HOME or no sky130A in $PDK_ROOT" >&2
+    exit 1
+fi
 
 # Yosys's abc stalls under a long TMPDIR.
 export TMPDIR=/tmp
