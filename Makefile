@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all layout layout_plot check chain blocks crossings crossing_runs cmfb_mismatch pytest sizing area clean
+.PHONY: all layout layout_plot check chain blocks crossings crossing_runs cmfb_mismatch pytest sizing area model_sweeps clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -121,3 +121,20 @@ clean:
 area: $(LAYOUT)
 	$(PYTHON) tools/area_estimate.py $(wildcard spice/*.spice) \
 	    --top devla_core --drawn preamp_stage1 --gds $(LAYOUT)
+
+# ------------------------------------------------------------------------------
+# Model sweeps: carrier code, ECG amplitude and body phase at each corner
+# ------------------------------------------------------------------------------
+# Each corner's run fits its blocks again and writes sweep_codes.csv and
+# sweep_phase.csv beside its log. A failed corner stops the target.
+SWEEP_OUT     ?= build/model_sweeps
+SWEEP_CORNERS := tt slow fast
+
+model_sweeps: all layout
+	@mkdir -p $(SWEEP_OUT)
+	@for corner in $(SWEEP_CORNERS); do \
+	    /usr/bin/time -f "cpu_s = %U %S" -o $(SWEEP_OUT)/$$corner.time \
+	        $(SIGNOFF) sim signoff/devla.toml model_sweeps -j 1 --corner $$corner \
+	        --out $(SWEEP_OUT)/$$corner || exit 1; \
+	    cat $(SWEEP_OUT)/$$corner.time; \
+	done

@@ -1,0 +1,109 @@
+model chain: I output baseline of the analog core at full code, for the model comparison
+* ==============================================================================
+* chain.sp  model comparison, respiration gain of the analog core on transistors
+* ==============================================================================
+* The conversion bench's set-up with the I output read as well. PRECHARGE stays
+* asserted, so the baseband follower settles within a few carrier periods, and
+* the I output's baseline over the demodulated RA to LA baseline is the
+* small-signal respiration gain (DEVLA design notes, note 9.1).
+
+.include $SIGNOFF_HEADER
+.include $SIGNOFF_NETLIST
+.include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include $ROOT/spice/devla.spice
+.include $ROOT/benches/body_model.spice
+
+.param tcar     = {1/9.5k}
+.param t_phases = {5/9.5k}
+.param t_settle = 0.3m
+.param t_code   = 0.51m
+.param t_pre    = 5m
+.param fit_from = 2.5m
+.param fit_to   = 4.5m
+.param tstop    = 4.6m
+.csparam fit_from = {fit_from}
+.csparam fit_to   = {fit_to}
+.csparam tstop    = {tstop}
+
+* ------------------------------------------------------------------------------
+* Supply and references
+* ------------------------------------------------------------------------------
+vdd     vdd     0       {vdd}
+vbench  vbench  0       {vdd}
+ibias   vbench  ibias   {ibias}
+vcmsrc  vcmsrc  0       {vcm}
+rvcm    vcmsrc  vcm     100
+vhalf   half    0       {vdd/2}
+
+* ------------------------------------------------------------------------------
+* Phases through kit inverters
+* ------------------------------------------------------------------------------
+vphc    phcin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
+vphi    phiin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
+vphq    phqin   0  pulse({vdd} 0 {t_phases+tcar/4} 5n 5n {tcar/2-5n} {tcar})
+vph1    ph1in   0  pulse({vdd} 0 10u 5n 5n 480u 1m)
+vph2    ph2in   0  pulse({vdd} 0 510u 5n 5n 480u 1m)
+xphc    phcin   0 0 vbench vbench phc   sky130_fd_sc_hd__inv_1
+xphi    phiin   0 0 vbench vbench phi   sky130_fd_sc_hd__inv_1
+xphq    phqin   0 0 vbench vbench phq   sky130_fd_sc_hd__inv_1
+xph1    ph1in   0 0 vbench vbench ph1   sky130_fd_sc_hd__inv_1
+xph2    ph2in   0 0 vbench vbench ph2   sky130_fd_sc_hd__inv_1
+
+* ------------------------------------------------------------------------------
+* Sequencer outputs
+* ------------------------------------------------------------------------------
+* SETTLE falls before the code is applied, so that Cin stores no carrier.
+vsettle settle  0  pwl(0 {vdd} {t_settle} {vdd} {t_settle+5n} 0)
+vpre    pre     0  pwl(0 {vdd} {t_pre} {vdd} {t_pre+5n} 0)
+vtesten testen  0  0
+vshunt  shunt   0  0
+vcode   code    0  pwl(0 0 {t_code} 0 {t_code+5n} {vdd})
+
+* ------------------------------------------------------------------------------
+* Analog core, body and output loads
+* ------------------------------------------------------------------------------
+xcore   vdd 0 ibias vcm ra la phc phi phq ph1 ph2
++       settle pre testen shunt code code code code
++       ecgp ecgn ioutp ioutn qoutp qoutn devla_core
+cecgp   ecgp    0  2p
+cecgn   ecgn    0  2p
+cioutp  ioutp   0  2p
+cioutn  ioutn   0  2p
+cqoutp  qoutp   0  2p
+cqoutn  qoutn   0  2p
+xbody   ra la vcm ea eb body_model
+vecg    ea      eb      0
+
+.option rshunt=1e18
+
+.control
+set num_threads=1
+save v(half) v(ra) v(la) v(phi) v(xcore.s1p) v(xcore.s1n) v(xcore.s2p) v(xcore.s2n) v(ioutp) v(ioutn)
+tran 20u $&tstop
+
+* ------------------------------------------------------------------------------
+* Demodulated input and stage outputs
+* ------------------------------------------------------------------------------
+let sign = 2 * (v(phi) gt v(half)) - 1
+let vin  = (v(ra) - v(la)) * sign
+let vs1  = (v(xcore.s1p) - v(xcore.s1n)) * sign
+let vs2  = (v(xcore.s2p) - v(xcore.s2n)) * sign
+meas tran in_avg avg vin from=$&fit_from to=$&fit_to
+meas tran s1_avg avg vs1 from=$&fit_from to=$&fit_to
+meas tran s2_avg avg vs2 from=$&fit_from to=$&fit_to
+let vout = v(ioutp) - v(ioutn)
+meas tran out_avg avg vout from=$&fit_from to=$&fit_to
+
+let carrier_ua         = in_avg / 4.5k * 1e6
+let stage1_demod_db    = 20 * log10(s1_avg / in_avg)
+let stage2_demod_db    = 20 * log10(s2_avg / s1_avg)
+let conversion_gain_db = 20 * log10(s2_avg / in_avg)
+echo "carrier_ua = $&carrier_ua"
+echo "stage1_demod_db = $&stage1_demod_db"
+echo "stage2_demod_db = $&stage2_demod_db"
+let resp_gain_db       = 20 * log10(out_avg / in_avg)
+echo "conversion_gain_db = $&conversion_gain_db"
+echo "iout_baseline_v = $&out_avg"
+echo "chain_resp_gain_db = $&resp_gain_db"
+.endc
+.end
