@@ -267,9 +267,17 @@ def stage2_curve():
 def sweeps(p):
     """Respiration gain against code, ECG amplitude and body phase."""
     vin, vout, _ = stage2_curve()
-    slope = np.gradient(vout, vin)
-    small = slope[np.argmin(np.abs(vin))]
-    slope_at = lambda x: np.interp(x, vin, slope, left=0.0, right=0.0) / small
+
+    # The curve is averaged in 2 mV bins of input before its slope is taken,
+    # because the transient's time steps leave a ripple of a few tenths of a
+    # percent in the raw slope.
+    edges = np.arange(vin[0], vin[-1], 2e-3)
+    index = np.digitize(vin, edges)
+    centres = np.array([vin[index == n].mean() for n in np.unique(index)])
+    levels = np.array([vout[index == n].mean() for n in np.unique(index)])
+    slope = np.gradient(levels, centres)
+    small = np.interp(0.0, centres, slope)
+    slope_at = lambda x: np.interp(x, centres, slope, left=0.0, right=0.0) / small
 
     # A square carrier of a at stage 2's input, shifted by an ECG of e, is
     # demodulated as (f(e + a) - f(e - a)) / 2, so its small-signal gain
@@ -282,6 +290,9 @@ def sweeps(p):
             change = (slope_at(shift + carrier) + slope_at(shift - carrier)) / 2
             change_db = 20 * math.log10(change) if change > 0 else -100.0
             rows.append((code, ecg_mv, p[f"carrier_na_{code}"], change_db))
+    linear = np.abs(levels[slope >= 0.9 * small])
+    # The body's phase is taken as a delay of the whole square at RA and LA,
+    # so harmonic k turns by k times the fundamental's phase.
     poles = (p["pole1_hz"], p["pole2_hz"])
     base = conversion.square_conversion(CARRIER_HZ, poles)
     phases = []
@@ -294,7 +305,7 @@ def sweeps(p):
                header="code,ecg_mv,carrier_na,resp_gain_change_db", comments="")
     np.savetxt(folder / "sweep_phase.csv", np.array(phases), delimiter=",", fmt="%.6g",
                header="body_phase_deg,i_relative,q_relative", comments="")
-    return rows, phases
+    return rows, phases, linear.max() if len(linear) else 0.0
 
 
 # ------------------------------------------------------------------------------
@@ -320,7 +331,8 @@ def main():
     if arguments.sweeps:
         p = fit_stages(noise_runs=False)
         p.update(fit_carrier())
-        rows, phases = sweeps(p)
+        rows, phases, linear_v = sweeps(p)
+        show("stage2_linear_swing_v", linear_v)
         for code, ecg_mv, carrier_na, change_db in rows:
             print(f"code{code:.0f}_ecg{ecg_mv * 1e3:.0f}uv_gain_change_db = {change_db:.4g}")
         for degrees, i_relative, q_relative in phases:

@@ -7,7 +7,7 @@ model swing: stage-2 output range into its loads
 .include $PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
 
-.param ramp_v  = 0.16
+.param ramp_v  = 0.2
 .param release = 0.2m
 .param t_ramp  = 2m
 
