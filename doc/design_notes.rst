@@ -1110,3 +1110,84 @@ the table below through tools/crossings_table.py. The target is not part of
    wall time with two runs at a time. The carrier runs hold 30 samples
    each. The two testmode runs of 9.2 took 2026 CPU-seconds at tt and
    2138 at fast_rc_high, and are not part of the target.
+
+10. Model of errors and noise
+-----------------------------
+
+10.1 Fit and comparison with the transistors
+   The model bench (benches/model.py) simulates its blocks at the corner
+   and fits the parameters from those runs alone. The preamplifier with all
+   its loads is run in .ac with the SC switches held. This gives each
+   stage's gain at 1 kHz and its -3 dB bandwidth, taken as a single pole,
+   the ECG low-pass and baseband corners, and each stage's Cin from the
+   current through its input. Cf is Cin over the stage gain. The SC
+   resistance comes from two spare cells in the same deck, so each
+   high-pass is 1/(2 pi Req Cf). The square-carrier conversion is
+   (8/pi^2) sum over odd k of Re H(jkw)/k^2, with H the two stage poles.
+   The baseband prefilter follows the demodulator, where it cannot shape
+   the carrier's harmonics, so it enters as its DC gain. The transistor
+   figure comes from a 4.6 ms run of the analog core at full code with
+   PRECHARGE held. It is the I output's baseline over the demodulated RA to
+   LA baseline, read from 2.5 to 4.5 ms. The body's 4.5 kohm is the
+   specification's value. The table below gives the comparison (model
+   bench, signoff sim of the DEVLA configuration, extracted first stage,
+   schematic elsewhere).
+
+   ==============================  ========  ========  ========
+   Figure                          tt        slow      fast
+   ==============================  ========  ========  ========
+   model respiration gain, dB      37.490    37.217    37.579
+   transistor figure, dB           37.324    36.966    37.563
+   difference, dB                  +0.167    +0.251    +0.016
+   stage-2 bandwidth, kHz          40.14     34.43     47.40
+   conversion, dB                  -2.456    -2.731    -2.342
+   ==============================  ========  ========  ========
+
+   The model reads high at every corner, which fits a stage 2 that slews a
+   little at each edge beyond its single-pole fit. The model bench took 320
+   CPU-seconds at tt, and 362 and 482 at slow and fast with three runs side
+   by side. With stage 2's feedback capacitor doubled in a copy, the
+   fit-only bench (model_fit) read a preamplifier gain of 33.93 dB at tt
+   against 39.95 dB.
+
+10.2 Respiration noise budget
+   The model refers each noise term to a breathing change from 0.05 to
+   2 Hz. The carrier's amplitude noise (.noise of the bias and the carrier
+   source with the phase held) reads directly as a resistance change.
+   Preamplifier noise near the odd carrier harmonics folds to baseband with
+   weights 8/(pi k)^2. Baseband noise is referred back through the
+   preamplifier and the conversion. Each density is fitted as white plus
+   1/f. At tt the carrier source gives 94 ppm (0.42 ohm), the baseband
+   low-pass 11.7 uV (0.10 ohm), the preamplifier 0.054 ohm and a 4 mV ECG's
+   leak 0.033 ohm, 0.44 ohm in all. The 60 s record, with its seeded noise,
+   resolves 0.36 ohm at tt, 0.38 ohm at slow and 0.35 ohm at fast (SNR 1
+   from 0.05 to 2 Hz, 4 mV ECG present). The gap to the 0.44 ohm sum is
+   likely the single 1/f-dominated noise record, and other seeds were not
+   run. The resp_resolution stretch row is unmet, and the carrier source
+   is the largest term at every corner (91 to 92 % of the power). No
+   circuit change was tried.
+
+10.3 ECG leak and crosstalk
+   A stand-in for stage 2's output drives the I demodulator and baseband
+   low-pass with a full-code square and a differential offset of 0, +0.2
+   and -0.2 V, with PRECHARGE released. At tt the offset leaks 1.3e-4 V/V
+   linearly and 5.8e-4 per volt squared. The square-law part is the
+   follower rectifying the chopped ECG. A 2 mV ECG held at its peak then
+   moves the I output by 49 uV at tt, 71 uV at slow and 53 uV at fast, and
+   the model counts this in the resolution. The chain bench's 15 uV of a
+   20 Hz, 2 mV sine at the I output is a different measurement. The
+   carrier left at the ECG output is -17.6 dB at tt relative to a 1 mV ECG,
+   -18.3 dB at slow and -17.6 dB at fast.
+
+10.4 Sweeps
+   ``make model_sweeps`` fits stage 2's differential output against its
+   input over a ramp past both ends, with the switches held and its real
+   loads. The slope stays within 10 % up to 1.75, 1.54 and 1.82 V
+   differential at tt, slow and fast. The respiration gain at every code
+   with ECGs of 0.5 to 4 mV then moves by at most 0.0004 dB, so no code
+   clips with a 4 mV ECG in the model. The ramp lasts 2 ms, so this static
+   figure does not cover slewing at the carrier edges, and no transistor
+   run confirms it. With the body's phase taken as a delay of the square,
+   the I output falls to 0.56 of its value at 30 degrees and 0.12 at
+   60 degrees (tt). The Q output reads 0.33 of the I output at zero phase
+   because of the stage lag, and its transistor value was not measured.
