@@ -16,8 +16,8 @@
 * Reference receiver
 * ------------------------------------------------------------------------------
 * The receiver only scales both polarities, so it takes no part in I+ - I-.
-XMREC       IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4   $ gm/ID 17, L 8: weak inversion, 50 nA a unit (pfet_01v8 tt table)
-XMCOPY      CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=8     ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ sixteen receiver units, 800 nA into the NMOS reference; a wider device falls in another model bin
+XMREC       IREF   IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4  mult=4   $ gm/ID 15, L 20: weak inversion, 50 nA a unit, 80 um2 against the carrier's flicker noise
+XMCOPY      CN     IREF   VDD    VDD  sky130_fd_pr__pfet_01v8 w=4     l=20    ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16  $ sixteen receiver units, 800 nA into the NMOS reference; a wider device falls in another model bin
 
 * ------------------------------------------------------------------------------
 * NMOS reference, 8 units
