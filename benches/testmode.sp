@@ -88,6 +88,7 @@ echo "amplitude_uv = $&amplitude_uv"
 echo "predicted_uv = $&predicted_uv"
 echo "resistor_step_ohm = $&delta_ohm"
 echo "switched_step_ohm = $&switched_step_ohm"
-echo "shunt_close_ms = $&t_close"
+let shunt_close_ms = t_close * 1e3
+echo "shunt_close_ms = $&shunt_close_ms"
 .endc
 .end
