@@ -7,7 +7,8 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all layout layout_plot check chain blocks crossings crossing_runs cmfb_mismatch pytest sizing area model_sweeps clean
+.PHONY: all layout layout_plot check chain blocks crossings crossing_runs cmfb_mismatch pytest sizing area \
+        model_sweeps datasheet_plots clean
 
 # ------------------------------------------------------------------------------
 # Build
@@ -138,3 +139,52 @@ model_sweeps: all layout
 	        --out $(SWEEP_OUT)/$$corner || exit 1; \
 	    cat $(SWEEP_OUT)/$$corner.time; \
 	done
+
+# ------------------------------------------------------------------------------
+# Datasheet curves from bench runs
+# ------------------------------------------------------------------------------
+# Each run has its own folder, SHEET/BENCH_CORNER, and is repeated only when its
+# deck or a cell changes. The testmode run takes about 36 CPU-minutes. The
+# model's record comes from the model bench, named by MODEL_BENCH.
+SHEET        := build/datasheet
+SHEET_CELLS  := $(wildcard spice/*.spice) benches/body_model.spice $(LAYOUT) build/rtl/sequencer.vvp
+MODEL_BENCH  ?= model
+MODEL_CORNER ?= tt
+sheet_file    = $(SHEET)/$(1)_$(2)/spec/$(1)/$(2)/$(3)
+
+ECG_AC_RUNS   := $(foreach corner,tt slow fast,$(call sheet_file,ecg_ac,$(corner),ecg_ac.txt))
+NOISE_RUN     := $(call sheet_file,noise,tt,noise_density.txt)
+CODES_RUN     := $(call sheet_file,carrier_codes,tt,carrier_codes_phase_low.txt)
+TESTMODE_RUN  := $(call sheet_file,testmode,tt,testmode_waves.txt)
+RECORD_RUN    := $(call sheet_file,$(MODEL_BENCH),$(MODEL_CORNER),record.csv)
+
+datasheet_plots: doc/ecg_gain.png doc/input_noise.png doc/carrier_codes.png \
+                 doc/testmode_step.png doc/model_record.png
+
+define sheet_run
+$(call sheet_file,$(1),$(2),$(3)): $(4) $(SHEET_CELLS)
+	$(SIGNOFF) sim signoff/devla.toml $(1) --corner $(2) -j 1 --out $(SHEET)/$(1)_$(2)
+	test -s $$@
+endef
+
+$(foreach corner,tt slow fast,$(eval $(call sheet_run,ecg_ac,$(corner),ecg_ac.txt,benches/ecg_ac.sp)))
+$(eval $(call sheet_run,noise,tt,noise_density.txt,benches/noise.sp))
+$(eval $(call sheet_run,carrier_codes,tt,carrier_codes_phase_low.txt,benches/carrier_codes.sp))
+$(eval $(call sheet_run,testmode,tt,testmode_waves.txt,benches/testmode.sp benches/whole_chain.spice))
+$(eval $(call sheet_run,$(MODEL_BENCH),$(MODEL_CORNER),record.csv,))
+
+doc/ecg_gain.png: tools/plot_datasheet.py $(ECG_AC_RUNS)
+	$(PYTHON) tools/plot_datasheet.py ecg_gain $@ $(ECG_AC_RUNS)
+
+doc/input_noise.png: tools/plot_datasheet.py $(NOISE_RUN)
+	$(PYTHON) tools/plot_datasheet.py noise $@ $(NOISE_RUN)
+
+doc/carrier_codes.png: tools/plot_datasheet.py $(CODES_RUN)
+	$(PYTHON) tools/plot_datasheet.py carrier $@ $(CODES_RUN) \
+	    $(call sheet_file,carrier_codes,tt,carrier_codes_phase_high.txt)
+
+doc/testmode_step.png: tools/plot_datasheet.py $(TESTMODE_RUN)
+	$(PYTHON) tools/plot_datasheet.py testmode $@ $(TESTMODE_RUN)
+
+doc/model_record.png: tools/plot_datasheet.py $(RECORD_RUN)
+	$(PYTHON) tools/plot_datasheet.py record $@ $(RECORD_RUN)

@@ -323,5 +323,19 @@ let amp_density_9k5_nv = $amp_spot * 1e9
 let density_9k5_nv = sqrt($amp_spot^2 + sc_coeff / f_spot^2) * 1e9
 echo "amp_density_9k5_nv = $&amp_density_9k5_nv"
 echo "density_9k5_nv = $&density_9k5_nv"
+
+* ------------------------------------------------------------------------------
+* Density over frequency for the datasheet
+* ------------------------------------------------------------------------------
+* The curve is referred to the ECG source, as .noise gives it, with the SC
+* resistors' estimate added as in the totals.
+set sc_coeff = "$&sc_coeff"
+delete all
+noise v(s2p, s2n) vecg dec 10 $&f_low 20k
+setplot previous
+let freq = real(frequency)
+let amplifier_nv = inoise_spectrum * 1e9
+let density_nv = sqrt(inoise_spectrum^2 + $sc_coeff / freq^2) * 1e9
+wrdata noise_density.txt density_nv amplifier_nv
 .endc
 .end

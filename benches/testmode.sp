@@ -90,5 +90,12 @@ echo "resistor_step_ohm = $&delta_ohm"
 echo "switched_step_ohm = $&switched_step_ohm"
 let shunt_close_ms = t_close * 1e3
 echo "shunt_close_ms = $&shunt_close_ms"
+
+* ------------------------------------------------------------------------------
+* I output for the datasheet plot
+* ------------------------------------------------------------------------------
+linearize v(ioutp) v(ioutn)
+let i_out = v(ioutp) - v(ioutn)
+wrdata testmode_waves.txt i_out
 .endc
 .end
