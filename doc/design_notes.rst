@@ -64,6 +64,30 @@ named, unless a note says otherwise.
    75 nA (carrier bench, tt). The copy is sixteen devices equal to the
    receiver units.
 
+1.9 Flicker noise of the carrier reference
+   The carrier's amplitude noise from 0.05 to 2 Hz was 94 ppm at tt (model
+   bench, schematic), 0.42 ohm of the respiration budget. The .noise of
+   v(ra, la) with the bias and carrier source, phase held, put 61 % of the
+   noise power at 1 Hz in the bias input diode and the carrier's bias sink
+   (four 1/20 units each), 22 % in the reference receiver (pfet 4/8) and
+   13 % in the NMOS reference and the receiver copy. The output units gave
+   about 2 %. Every long bias unit is now two 2/20 carrier units (80 um2 a
+   50 nA unit), and the receiver and its copy are 4/20. No current changes,
+   and the bias unit drains sit near 0.15 V instead of 0.2 V (0.144 V at
+   fast, above 4 kT/q). The carrier's noise density at 1 Hz fell from 0.363
+   to 0.252 uV/rtHz. The model bench read 63.6 ppm against 94 ppm at tt,
+   with the carrier term falling from 0.42 to 0.29 ohm and the resolution
+   from 0.36 to 0.27 ohm. At slow it read 66.6 ppm against 98.0 ppm
+   (resolution 0.28 against 0.38 ohm), and at fast 59.8 ppm against
+   88.8 ppm (0.26 against 0.35 ohm). carrier_imbalance read 30.92 nA
+   against 30.93 nA at tt over 30 samples, and the full-code carrier's
+   sigma fell from 31 to 18 nA. The conversion bench's carrier_ua and
+   conversion_gain_db moved by at most 0.001 uA and 0.003 dB at every
+   corner, and model_agreement read 0.167, 0.252 and 0.035 dB. The
+   resp_resolution stretch row stays unmet, because the baseband low-pass,
+   preamplifier and ECG terms already come to about 0.12 ohm. The other
+   blocks' benches were first run on this change in the sign-off run.
+
 2. Sequencer in the simulator
 -----------------------------
 
@@ -1191,3 +1215,51 @@ the table below through tools/crossings_table.py. The target is not part of
    the I output falls to 0.56 of its value at 30 degrees and 0.12 at
    60 degrees (tt). The Q output reads 0.33 of the I output at zero phase
    because of the stage lag, and its transistor value was not measured.
+
+11. Planted faults and datasheet curves
+---------------------------------------
+
+11.1 Stage-2 feedback fault
+   The stage-2 feedback fault adds a second 1 pF unit beside Cf on each
+   side of stage 2, so Cin/Cf is 5. The ecg bench at tt (extracted first
+   stage) reads 33.83 dB against 39.85 dB on the clean tree, so ecg_gain
+   fails, and the model's fit-only bench reads a preamplifier gain of
+   33.93 dB against 39.95 dB, so the project's row model_preamp_gain fails
+   too. The fault is two [[fault]] entries on the same patch. The ecg runs
+   took 455 and 626 CPU-seconds, and as a fault the row runs at all three
+   corners.
+
+11.2 Mirror top-bit fault
+   The mirror fault builds the NMOS output mirror's top bit from four
+   units, so at full code the NMOS side has 11 units against the PMOS
+   side's 15. Over the 30 samples of the carrier bench at tt the imbalance
+   reads 382 to 425 nA (sigma 10.5 nA), and carrier_imbalance reads
+   435.3 nA (3 sigma) against -22.7 to 30.9 nA on the clean tree. Each
+   30-sample run took about 93 CPU-seconds.
+
+11.3 ECG response with the phases held
+   The ecg_ac bench holds every phase, so its .ac shows no SC high-pass.
+   At 10 Hz it reads 39.93, 39.92 and 39.93 dB at tt, slow and fast,
+   against 39.85 dB from the ecg bench's sine fit at tt. At gmin 1e-14 the
+   fast corner found no operating point, and ngspice's transient fallback
+   gave -72.9 dB. At gmin 1e-13 every corner converges, and tt and slow
+   move by less than 0.01 dB.
+
+11.4 Carrier current over code
+   The carrier_codes bench sweeps the code with the phase held. At tt it
+   reads 100.6 nA at code 1 and 1504.8 nA sourced (1500.2 nA sunk) at code
+   15. I+ less I- is 4.66 nA at full code without mismatch. These figures
+   predate the change of note 1.9, which moved the currents by less than
+   0.1 %.
+
+11.5 Operating points of the noise bench at fast
+   At gmin 1e-14 all eight operating points of the noise bench at fast come
+   from the transient fallback. The stage-1 input reads 0.841 V and
+   input_noise_9k5 reads 49.04 nV/rtHz, in 291 CPU-seconds. At gmin 1e-13
+   (scratch copy) they converge and read 0.985 V and 49.08 nV/rtHz in 77
+   CPU-seconds. At tt the density moves from 49.569 to 49.567 nV/rtHz, but
+   ecg_band_noise moves from 9.838 to 9.975 uVrms, against the 0.1 % that
+   the bench's own comment gives for the two settings. The change is not
+   made, and the item stays on the pending list. The stage-1 input figures
+   at fast in note 9.3 may come from the same fallback, which was not
+   checked.

@@ -13,7 +13,10 @@ gain. A test pin places an on-chip resistor across the inputs, and a
 SystemVerilog sequencer steps it every 16 PH1 cycles, so that a tester can
 check the respiration gain without electrodes. The first stage, with its SC
 resistors and input capacitors, is drawn by `layout/preamp_stage1.py` and
-checked in Magic and netgen.
+checked in Magic and netgen. A Python model of errors and noise (`model/`)
+is fitted at each corner to block runs and compared with the transistors.
+The datasheet is `doc/datasheet.rst`, and the design failures met on the
+way, with their causes and fixes, are in `doc/design_notes.rst`.
 
 ## 1. Block diagram
 
@@ -79,31 +82,6 @@ run, are listed with their reasons in `signoff/pending`, which CI prints.
 
 <!-- end of results -->
 
-Three changes came after that run, and the table does not show them yet.
-The SC cells of the drawn first stage take their gates from phase buses
-beyond their switch rows (design notes, note 3.7), stage 2's compensation
-capacitors are 4.7 pF instead of 6.7 pF (note 4.15), and the carrier
-source's parallel units are one device each (note 6.15). The figures
-below come from `signoff sim` of single benches of `signoff/devla.toml`
-(extracted first stage, schematic elsewhere), each bench on the change
-named, except where the CI run below is named.
-
-| Row | Change | tt | slow | fast |
-|---|---|---|---|---|
-| input_dc_shift (mV, 70 C) | SC phase buses | n/a | 7.49 | 2.61 |
-| highpass_corner (Hz) | all three, CI run of 8f53824 | 0.849 | 0.845 | 0.831 |
-| input_noise_9k5 (nV/rtHz) | all three, CI run of 8f53824 | 49.57 | 50.90 | 49.04 |
-| testmode_amplitude (%) | all three, CI run of 8f53824 | 0.914 | -5.574 | 4.785 |
-| startup (ms) | all three, CI run of 8f53824 | 11.68 | not ended | not ended |
-| stage2_loaded_gain (dB) | stage-2 compensation | 19.98 | 19.98 | 19.97 |
-| ecg_gain (dB) | stage-2 compensation | 39.85 | 39.83 | 39.86 |
-| carrier_imbalance (nA, 30 samples) | carrier units merged | 30.93 (largest) | n/a | n/a |
-
-A CI run of commit 8f53824, which holds all three, was started in a fresh
-clone with an empty HOME. The rows marked with it come from its benches
-that had ended (run logs of its build folder). Its verdict and the rest of
-its figures are not in this README.
-
 The figure below shows the ECG and I outputs of that run's chain bench at tt
 (2 mV ECG at 20 Hz, full code from 9 ms, 1 ohm step at 10 ms).
 
@@ -112,8 +90,10 @@ The figure below shows the ECG and I outputs of that run's chain bench at tt
 ## 3. Running it
 
 The project needs ngspice 45 with XSPICE and d_cosim, Icarus Verilog,
-the SKY130 kit under `PDK_ROOT`, Python 3 with numpy, scipy, matplotlib,
-gdstk and pytest, and `signoff`, the sign-off command. Only a run whose last
+the SKY130 kit under `PDK_ROOT`, OpenROAD with its flow scripts under
+`FLOW_HOME` (default `/opt/orfs/flow`), Magic, netgen and KLayout, Python 3
+with numpy, scipy, matplotlib, gdstk and pytest, and `signoff`, the
+sign-off command. Only a run whose last
 line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
 that failed is on the pending list, `signoff/pending`.
 
@@ -128,10 +108,21 @@ print the pending list and run the Python tests:
 
     .ci/run
 
-The crossing corners (slow and cold, fast and hot at 1.6 V, and passives
-skewed against the transistors) run outside CI with `make -j2 crossings`,
-and the common-mode loops under 30 mismatch samples with `make
-cmfb_mismatch`. Their results are in the design notes.
+The sign-off run also holds the sequencer's self-checking bench and reset
+test in Icarus (`tests/logic/run.sh`), its stock OpenROAD flow on sky130hd
+(`flow/run.sh`), the model bench (`benches/model.py`) and the planted
+faults in `tests/faults/`.
+
+Longer runs are make targets outside CI, and their results are in the
+design notes:
+
+| Target | Runs |
+|---|---|
+| `make -j2 crossings` | each block's shortest bench at the four crossing corners |
+| `make cmfb_mismatch` | common-mode loops under 30 mismatch samples at full swing |
+| `make model_sweeps` | the model over every code, ECG amplitude and body phase at each corner |
+| `make datasheet_plots` | the datasheet's curves from fresh bench runs |
+| `make area` | the drawn stage's area and the estimate for every other block |
 
 The CI run of section 2 took 5135 s (86 minutes) of wall time on an 8-core machine and
 629 CPU-minutes, against a budget of 150. The table gives the wall time
