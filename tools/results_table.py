@@ -75,7 +75,7 @@ def read_logs(spec_dir, rows, values):
         pattern = re.compile(rf"^{re.escape(figure)} = (\S+)\s*$")
         for corner in row["corners"]:
             folder = os.path.join(spec_dir, bench, corner + row["suffix"])
-            logs = [os.path.join(folder, name) for name in ("run.log", "post.log")]
+            logs = [os.path.join(folder, name) for name in ("run.log", "post.log", "command.log")]
             if not any(os.path.isfile(log) for log in logs):
                 continue
             found = None
