@@ -197,11 +197,11 @@ the row does not state and "not run" a figure that the run did not make.
      - 34 to 40
      - dB
      - n/a
-     - no value
+     - 37.24 (ecg_mv=4)
      - n/a
-     - none
-     - none
-     - none
+     - 37.24
+     - 37.24
+     - schematic
    * - stability_signal
      - at least 45
      - deg

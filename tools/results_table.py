@@ -45,6 +45,8 @@ def read_rows(limits_path):
         rows[spec["name"]] = {"figure": spec["figure"], "bound": bound,
                               "unit": spec.get("unit", ""), "stretch": spec.get("stretch", False),
                               "corners": spec.get("corners", CORNERS), "suffix": suffix,
+                              "qualifier": ", ".join(f"{key}={value}" for key, value
+                                                     in spec.get("at", {}).items()),
                               "samples": spec.get("samples", 0)}
     return rows
 
@@ -88,7 +90,7 @@ def read_logs(spec_dir, rows, values):
                                 found = float(match.group(1))
                             except ValueError:
                                 found = None
-            qualifier = row["suffix"].lstrip("_").replace("_", "=", 1) if row["suffix"] else ""
+            qualifier = row["qualifier"]
             entry = (found, qualifier, "schematic")
             values.setdefault(name, {}).setdefault(corner, []).append(entry)
     return values

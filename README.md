@@ -68,7 +68,7 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | testmode_amplitude | testmode.amplitude_error_pct | -15 to 15 | % | 1.467 | -5.617 | 6.045 | schematic |
 | supply_current | chain.supply_ua | at most 30 | uA | 24.68 | n/a | n/a | schematic |
 | function_ecg_with_carrier | chain.ecg_gain_db | 39 to 41 | dB | 39.61 | 39.57 | 39.67 | schematic |
-| function_largest_ecg | chain.resp_gain_db | 34 to 40 | dB | no value | n/a | n/a | none |
+| function_largest_ecg | chain.resp_gain_db | 34 to 40 | dB | 37.24 (ecg_mv=4) | n/a | n/a | schematic |
 | stability_signal | loops.signal_pm_deg | at least 45 | deg | 77.42 | 77.33 | 77.93 | schematic |
 | stability_common_mode | loops.common_mode_pm_deg | at least 45 | deg | 60.66 | 62.61 | 58.61 | schematic |
 | startup | startup.settle_ms | at most 100 | ms | 11.68 | 11.75 | no value | schematic |
