@@ -125,10 +125,13 @@ let f_sine_hz   = 20
 let fit_from_ms = ecg_from * 1e3
 echo "f_sine_hz = $&f_sine_hz"
 echo "fit_from_ms = $&fit_from_ms"
-linearize v(pif) v(pof) v(ecgp) v(ecgn) v(ioutp) v(ioutn)
+linearize v(pif) v(pof) v(ecgp) v(ecgn) v(ioutp) v(ioutn) v(ioutpr) v(ioutnr)
 wrdata sine_waves.txt v(pif) v(pof)
 let ecg_out = v(ecgp) - v(ecgn)
 let i_out   = v(ioutp) - v(ioutn)
 wrdata chain_waves.txt ecg_out i_out
+* The step's response alone, first rig less its twin, for the choice of windows
+let i_twin  = i_out - (v(ioutpr) - v(ioutnr))
+wrdata step_waves.txt i_twin
 .endc
 .end

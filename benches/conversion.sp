@@ -66,6 +66,11 @@ vecg    ea      eb      0
 
 .option rshunt=1e18
 
+* KLU, the sparse direct solver, in place of ngspice's default Sparse 1.3:
+* the same waveforms to 1e-5 and about 40 % less CPU with the carrier on
+* (DEVLA design notes, note 6.16).
+.option klu
+
 .control
 set num_threads=1
 save v(half) v(ra) v(la) v(phi) v(xcore.s1p) v(xcore.s1n) v(xcore.s2p) v(xcore.s2n)

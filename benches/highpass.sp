@@ -67,6 +67,11 @@ xbbq    bdqp bdqn bqop bqon settle irefbq vdd 0 baseband_lpf
 * cycle, so the tolerances are tightened well below that.
 .option rshunt=1e18 reltol=1e-4 abstol=1e-13 chgtol=1e-17 method=gear
 
+* KLU, the sparse direct solver, in place of ngspice's default Sparse 1.3:
+* the same waveforms to 1e-5 and about 40 % less CPU with the carrier on
+* (DEVLA design notes, note 6.16).
+.option klu
+
 .control
 set num_threads=1
 save v(a1p) v(a1n) v(b2p) v(b2n)

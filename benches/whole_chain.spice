@@ -76,3 +76,8 @@ cqoutn  QOUTN   0  2p
 * The SC cells' middle nodes float between phases, so every node gets
 * 1e18 ohm to ground for the operating point.
 .option rshunt=1e18
+
+* KLU, the sparse direct solver, in place of ngspice's default Sparse 1.3:
+* the same waveforms to 1e-5 and about 40 % less CPU with the carrier on
+* (DEVLA design notes, note 6.16).
+.option klu

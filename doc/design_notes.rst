@@ -775,8 +775,8 @@ named, unless a note says otherwise.
    see only MIM capacitors, so the cause is not found.
 
 6.13 CPU budget
-   The whole CI run must fit in 150 CPU-minutes. Four attempts were
-   made, and the run is still several times over.
+   The whole CI run must fit in 150 CPU-minutes. Five attempts were
+   made, and the run is still over.
 
    1. A charge tolerance of 1 pC cut the whole-chain time points by three
       (note 6.1), but the slow runs stopped (note 6.2), and a tolerance
@@ -792,6 +792,9 @@ named, unless a note says otherwise.
    4. Carrier mirror units merged into one device each (note 6.15) cut the
       chain's run by about 4 %. A single-core respiration fit (note 6.14)
       did not agree with the twin core, so the twin core stays.
+   5. KLU in place of Sparse 1.3 (note 6.16) cut the CPU time of a
+      millisecond with the carrier on by 40 %, and the chain's wall time
+      from about 83 to 42 minutes a corner, with the same figures.
 
    The cost is set by the carrier edges. With the carrier on, each of the
    38 edges a millisecond takes about 100 time points while the stages
@@ -849,6 +852,46 @@ named, unless a note says otherwise.
    separate and 8.98 nA merged, and carrier_imbalance over the 30 samples
    of its row read 32.90 and 30.93 nA. A 12 ms twin-core chain run at tt
    took 818 instead of 855 CPU-seconds.
+
+6.16 Sparse solver
+   ngspice 45 solves the circuit matrix with Sparse 1.3 unless a deck asks
+   for KLU (".option klu"). Two scratch copies of the chain bench's run
+   deck at tt, stopped at 9.2 and 11 ms, took 163 and 366 CPU-seconds with
+   Sparse 1.3 and 119 and 241 with KLU, so the 1.8 ms with the carrier on
+   cost 203 against 122 CPU-seconds, 40 % less. At 11 ms the I output read
+   495.7145 and 495.7136 mV and the ECG output 14.3119 and 14.3120 mV, a
+   difference well inside the default reltol. The long transient decks
+   (the whole-chain rig, ecg, highpass, cmrr, stage2_loaded, conversion
+   and the model's chain and swing decks) now ask for KLU. The .noise and
+   .ac decks keep Sparse 1.3, which the noise, stage1_gain and model
+   stage decks name: a scratch copy of the noise bench at fast with KLU
+   printed no .noise figures. The model's chain deck now takes its phase
+   sources and kit inverters from benches/phases.spice, as the whole-chain
+   benches do.
+
+   The table compares each long bench run with KLU (signoff sim, one
+   bench at one corner, eight runs at a time on the 8-core machine) with
+   the CI run of a38b6e4, which used Sparse 1.3 with more runs than cores
+   at once. All figures are on the schematic with the extracted first
+   stage; the times are wall times of loaded machines and compare only
+   roughly.
+
+   =====================  =======  ==========  ===========  ======  =======
+   Figure                 Corner   KLU         Sparse 1.3   KLU s   Sparse
+                                                                    min
+   =====================  =======  ==========  ===========  ======  =======
+   chain.resp_gain_db     tt       37.2418     37.24        2510    83.3
+   chain.resp_gain_db     slow     36.8576     36.86        2555    80.7
+   chain.ecg_gain_db      tt       39.6253     39.61        2510    83.3
+   chain.ecg_gain_db      slow     39.5731     39.57        2555    80.7
+   testmode, %            tt       1.4696      1.467        1346    46.3
+   testmode, %            slow     -5.6043     -5.617       1252    46.9
+   startup.settle_ms      tt       11.6782     11.68        1216    45.0
+   startup.settle_ms      slow     11.7502     11.75        1114    34.2
+   ecg.gain_db            tt       39.8452     39.85        330     11.0
+   highpass.corner_hz     tt       0.84945     0.849        247     8.9
+   model, dB              tt       0.16675     0.167        191     n/a
+   =====================  =======  ==========  ===========  ======  =======
 
 7. Whole chain
 --------------

@@ -13,7 +13,6 @@ model chain: I output baseline of the analog core at full code, for the model co
 .include $ROOT/spice/devla.spice
 .include $ROOT/benches/body_model.spice
 
-.param tcar     = {1/9.5k}
 .param t_phases = {5/9.5k}
 .param t_settle = 0.3m
 .param t_code   = 0.51m
@@ -36,18 +35,10 @@ rvcm    vcmsrc  vcm     100
 vhalf   half    0       {vdd/2}
 
 * ------------------------------------------------------------------------------
-* Phases through kit inverters
+* Phases through kit inverters, shared with the whole-chain benches
 * ------------------------------------------------------------------------------
-vphc    phcin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
-vphi    phiin   0  pulse({vdd} 0 {t_phases} 5n 5n {tcar/2-5n} {tcar})
-vphq    phqin   0  pulse({vdd} 0 {t_phases+tcar/4} 5n 5n {tcar/2-5n} {tcar})
-vph1    ph1in   0  pulse({vdd} 0 10u 5n 5n 480u 1m)
-vph2    ph2in   0  pulse({vdd} 0 510u 5n 5n 480u 1m)
-xphc    phcin   0 0 vbench vbench phc   sky130_fd_sc_hd__inv_1
-xphi    phiin   0 0 vbench vbench phi   sky130_fd_sc_hd__inv_1
-xphq    phqin   0 0 vbench vbench phq   sky130_fd_sc_hd__inv_1
-xph1    ph1in   0 0 vbench vbench ph1   sky130_fd_sc_hd__inv_1
-xph2    ph2in   0 0 vbench vbench ph2   sky130_fd_sc_hd__inv_1
+.include $ROOT/benches/phases.spice
+xph     phcin phiin phqin ph1in ph2in phc phi phq ph1 ph2 vbench phase_drivers
 
 * ------------------------------------------------------------------------------
 * Sequencer outputs
@@ -75,6 +66,11 @@ xbody   ra la vcm ea eb body_model
 vecg    ea      eb      0
 
 .option rshunt=1e18
+
+* KLU, the sparse direct solver, in place of ngspice's default Sparse 1.3:
+* the same waveforms to 1e-5 and about 40 % less CPU with the carrier on
+* (DEVLA design notes, note 6.16).
+.option klu
 
 .control
 set num_threads=1

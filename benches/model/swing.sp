@@ -64,6 +64,11 @@ xws2    o2p o2n 0 preamp_stage2_wires
 
 .option rshunt=1e18
 
+* KLU, the sparse direct solver, in place of ngspice's default Sparse 1.3:
+* the same waveforms to 1e-5 and about 40 % less CPU with the carrier on
+* (DEVLA design notes, note 6.16).
+.option klu
+
 .control
 set num_threads=1
 save v(s1p) v(s1n) v(o2p) v(o2n)
