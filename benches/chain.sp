@@ -8,6 +8,7 @@ chain: whole DEVLA circuit, full code, ECG and a 1 ohm step against a twin
 * code is applied cancel exactly.
 
 .param supply_start = 1
+.param t_ramp       = 100u
 .param test_mode    = 0
 .param t_reset      = 110u
 * The carrier and demodulation phases start 76 carrier periods (8.0 ms) in,
@@ -31,8 +32,8 @@ chain: whole DEVLA circuit, full code, ECG and a 1 ohm step against a twin
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
-vddref  vddref  0       pwl(0 {vdd*supply_start} 100u {vdd})
+vdd     vdd     0       pwl(0 {vdd*supply_start} {t_ramp} {vdd})
+vddref  vddref  0       pwl(0 {vdd*supply_start} {t_ramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * Bodies, ECG and the 1 ohm step

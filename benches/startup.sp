@@ -2,11 +2,19 @@ startup: whole DEVLA circuit from a supply ramp, carrier at full code
 * ==============================================================================
 * startup.sp  power-up to every stage output settled
 * ==============================================================================
-* RST_N is held low for 200 us after the ramp, as a power-on reset would.
+* RST_N is held low until 300 us, well after the ramp, as a power-on reset
+* would.
 * An output counts as settled once it stays within its band of the value
 * it holds over the last 5 ms.
 
 .param supply_start = 0
+* The supply rises in 10 us. With a 100 us ramp the run at fast took 71
+* minutes against 27 at tt (CI run of 5d91ecc), in steps near 0.26 ns once
+* the supply passed 0.48 V, while the carrier's NMOS reference cascode node
+* (NREFT) turned back and forth within 50 uV every few steps (DEVLA design
+* notes, note 6.17). The settle time, near 11.6 ms, is set by SETTLE,
+* PRECHARGE and the baseband, not by the ramp.
+.param t_ramp       = 10u
 .param test_mode    = 0
 .param t_reset      = 300u
 .param t_phases     = 0
@@ -16,7 +24,7 @@ startup: whole DEVLA circuit from a supply ramp, carrier at full code
 .param tstop = 32m
 .csparam tstop = {tstop}
 
-vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
+vdd     vdd     0       pwl(0 {vdd*supply_start} {t_ramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * DEVLA and the body, no ECG

@@ -7,6 +7,7 @@ testmode: whole DEVLA circuit in test mode, shunt step at the I output
 * at VCM, so a resistive switch shows up as an error instead of cancelling.
 
 .param supply_start = 1
+.param t_ramp       = 100u
 .param test_mode    = 1
 .param t_reset      = 110u
 * Test entry restarts SETTLE, so the code comes near 12 ms. The carrier and
@@ -18,7 +19,7 @@ testmode: whole DEVLA circuit in test mode, shunt step at the I output
 .param tstop = 42.5m
 .csparam tstop = {tstop}
 
-vdd     vdd     0       pwl(0 {vdd*supply_start} 100u {vdd})
+vdd     vdd     0       pwl(0 {vdd*supply_start} {t_ramp} {vdd})
 
 * ------------------------------------------------------------------------------
 * DEVLA and the tester probe

@@ -2,6 +2,7 @@
 * whole_chain.spice  phases and a DEVLA rig for whole-chain benches
 * ==============================================================================
 * The including deck sets supply_start (1, or 0 for a ramp from zero),
+* t_ramp, the supply's rise time,
 * test_mode (0 or 1), t_reset, the release of RST_N, and t_phases, the start
 * of the carrier and demodulation phases, and places one or more chain_rig
 * instances.
@@ -13,7 +14,7 @@
 * ------------------------------------------------------------------------------
 * Control sources
 * ------------------------------------------------------------------------------
-vrst    rstin   0  pwl(0 {vdd*supply_start} 100u {vdd} {t_reset} {vdd} {t_reset+10n} 0)
+vrst    rstin   0  pwl(0 {vdd*supply_start} {t_ramp} {vdd} {t_reset} {vdd} {t_reset+10n} 0)
 vtest   testin  0  {vdd*(1-test_mode)}
 vcode   codein  0  0
 vhalf   half    0  {vdd/2}
@@ -25,9 +26,9 @@ vhalf   half    0  {vdd/2}
 * own bias, VCM and kit inverters, so two rigs share only the ideal sources.
 .subckt chain_rig VDD VCM RA LA ECGP ECGN IOUTP IOUTN QOUTP QOUTN
 + PHCIN PHIIN PHQIN PH1IN PH2IN RSTIN TESTIN CODEIN
-vbench  vbench  0       pwl(0 {vdd*supply_start} 100u {vdd})
+vbench  vbench  0       pwl(0 {vdd*supply_start} {t_ramp} {vdd})
 ibias   vbench  ibias   {ibias}
-vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} 100u {vcm})
+vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} {t_ramp} {vcm})
 rvcm    vcmsrc  VCM     100
 
 xphases PHCIN PHIIN PHQIN PH1IN PH2IN phc phi phq ph1 ph2 vbench phase_drivers
@@ -55,9 +56,9 @@ cqoutn  QOUTN   0  2p
 * so the twin takes its control nets from the first rig's drivers.
 .subckt chain_twin VDD VCM RA LA ECGP ECGN IOUTP IOUTN QOUTP QOUTN
 + PHCIN PHIIN PHQIN PH1IN PH2IN SETTLE PRECHARGE TEST_EN SHUNT B3 B2 B1 B0
-vbench  vbench  0       pwl(0 {vdd*supply_start} 100u {vdd})
+vbench  vbench  0       pwl(0 {vdd*supply_start} {t_ramp} {vdd})
 ibias   vbench  ibias   {ibias}
-vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} 100u {vcm})
+vcmsrc  vcmsrc  0       pwl(0 {vcm*supply_start} {t_ramp} {vcm})
 rvcm    vcmsrc  VCM     100
 
 xphases PHCIN PHIIN PHQIN PH1IN PH2IN phc phi phq ph1 ph2 vbench phase_drivers

@@ -495,6 +495,26 @@ named, unless a note says otherwise.
    injection and the common-mode loops under mismatch were not run on this
    change outside CI.
 
+4.16 Bandwidth spread against the respiration rows
+   DEVLA architecture, section 5 holds the two-stage bandwidth within
+   10 % over the corners, because with poles at 85 and 28 kHz a 25 %
+   spread moved the respiration gain by -1.2 and +0.7 dB, too much for the
+   test-mode row. Stage 2's closed-loop bandwidth now spreads by -14 and
+   +17 % (40.1 kHz at tt, 34.5 at slow, 47.0 at fast, loops bench) and
+   stage 1's reads 63.3, 64.3 and 56.6 kHz (model fit), but both poles now
+   sit at least 3.6 times above the 9.5 kHz carrier (note 4.15), where the
+   square carrier's conversion is less sensitive to them. The model's
+   conversion factor reads 0.754 at tt, 0.730 at slow and 0.765 at fast,
+   -0.28 and +0.13 dB from tt. In the CI run of 5d91ecc (extracted first
+   stage, schematic elsewhere) the chain's respiration gain reads 37.24, 36.86 and 37.49 dB
+   at tt, slow and fast, within 34 to 40 dB with at least 2.5 dB to spare,
+   and testmode_amplitude reads +1.47, -5.60 and +6.04 %, against 15 %. At the crossing
+   fast_rc_high, where stage 2 moves furthest, testmode read -8.29 %
+   (note 9.2). The spread no longer takes either row near its limit, so
+   the bandwidth is left as it is and the item is closed by these
+   figures; the ECG low-pass corner still moves from 150 Hz to 124 to
+   173 Hz at the crossings (note 9.2), which no row states.
+
 5. Low-passes
 -------------
 
@@ -869,6 +889,14 @@ named, unless a note says otherwise.
    sources and kit inverters from benches/phases.spice, as the whole-chain
    benches do.
 
+   The chain deck also writes the first rig's I output less its twin's
+   (step_waves.txt). In the KLU run at tt its 1 ms averages read 109.16
+   to 109.29 uV from 12 to 32 ms, and the step over 17 ms to a shorter end
+   moves by at most 0.003 dB (37.2418 dB to 32.5 ms, 37.2392 dB to 22 ms).
+   The ECG's 20 Hz fit sets the run's length: from 12 ms to 30, 27.5 and
+   25 ms it reads 39.661, 39.764 and 40.099 dB against 39.625 dB over
+   0.4 of a period, so the run keeps its 32.5 ms.
+
    The table compares each long bench run with KLU (signoff sim, one
    bench at one corner, eight runs at a time on the 8-core machine) with
    the CI run of a38b6e4, which used Sparse 1.3 with more runs than cores
@@ -892,6 +920,23 @@ named, unless a note says otherwise.
    highpass.corner_hz     tt       0.84945     0.849        247     8.9
    model, dB              tt       0.16675     0.167        191     n/a
    =====================  =======  ==========  ===========  ======  =======
+
+6.17 Start-up ramp at fast
+   In the CI run of 5d91ecc the startup run at fast took 71 minutes of
+   wall time against 27 at tt and 23 at slow, and it was the last run to
+   end. Scratch copies of its run deck at fast reached 24 us (supply
+   0.48 V) in 339 time points and 5.7 CPU-seconds, and 25 us in 2472 time
+   points and 152 CPU-seconds. Over that microsecond the step stayed near
+   0.26 ns, and of all 2907 saved vectors only the carrier's NMOS reference
+   cascode node NREFT kept turning back, 332 times within 50 uV. Gear
+   integration took 70 CPU-seconds to 25 us, and 10 fF on NREFT did not
+   reach 100 us in 2 minutes. With the supply's ramp shortened from 100 to
+   10 us the run reached 200 us in 2423 time points and 14.5 CPU-seconds.
+   The startup bench now ramps in 10 us; RST_N still rises at 300 us, and
+   the settle time (11.68 ms at tt with the longer ramp) is set by SETTLE,
+   PRECHARGE and the baseband. Whether the movement of NREFT at low supply
+   is the circuit's or the integrator's is not found, and it stays on the
+   pending list (carrier_reference_low_supply).
 
 7. Whole chain
 --------------
