@@ -814,7 +814,11 @@ named, unless a note says otherwise.
       did not agree with the twin core, so the twin core stays.
    5. KLU in place of Sparse 1.3 (note 6.16) cut the CPU time of a
       millisecond with the carrier on by 40 %, and the chain's wall time
-      from about 83 to 42 minutes a corner, with the same figures.
+      from about 83 to 42 minutes a corner, with the same figures. With
+      the 10 us start-up ramp of note 6.17 the CI run of d8b49bb took
+      3757 s on 8 cores and 339 CPU-minutes, against 7327 s and 456 for
+      the CI run of 5d91ecc; two tolerance-check chain runs (note 7.5)
+      shared the machine during both.
 
    The cost is set by the carrier edges. With the carrier on, each of the
    38 edges a millisecond takes about 100 time points while the stages
