@@ -541,7 +541,7 @@ Item                              Reason
 ECG-band noise (stretch)          about 9.4 to 10.2 uVrms against 6, set by the SC resistors' noise through Cin
 Respiration resolution (stretch)  about 0.26 to 0.28 ohm against 0.1 in the model, set by the carrier source's flicker noise and the baseband low-pass
 Tolerance check of the chain      the chain has not been run at reltol 1e-6, and testmode agrees within 0.25 %
-CPU budget                        a whole sign-off run takes about three times the 150 CPU-minutes of the budget
+CPU budget                        a whole CI run took 339 CPU-minutes against the 150 of the budget
 Injection start dependence        the injection figure at slow depends on how its operating point was found
 Noise bench at fast               its operating points come from ngspice's transient fallback
 Reference node at low supply      at fast, as the supply passes 0.5 V, the carrier's NMOS reference cascode node moves within 50 uV and the simulator steps near 0.26 ns; the start-up bench ramps in 10 us

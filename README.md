@@ -155,7 +155,8 @@ KLU in place of Sparse 1.3 (design notes, note 6.16) halved the
 whole-chain runs, and a 10 us supply ramp took the startup run at fast
 from 71 to 21 minutes (note 6.17). The whole-chain benches still carry most
 of the time, because each carrier edge costs about 100 time points while the
-stages slew (notes 6.7 and 6.13), so the budget is still missed.
+stages slew (notes 6.7 and 6.13), so the budget is still missed, and on a
+2-core machine the run would need at least 170 minutes.
 
 The drawn first stage measures 200,490 um2 (`signoff run
 signoff/preamp_stage1.toml`, area of the top cell).
