@@ -1015,6 +1015,28 @@ named, unless a note says otherwise.
    checked at reltol 1e-6. The 14 ms comparison of note 6.6 is the only
    tolerance check of the chain.
 
+   With KLU (note 6.16) the chain was run again at reltol 1e-6 with the
+   default charge tolerance, at tt and at slow with the 2 mV ECG, by
+   signoff sim of a copy of the DEVLA configuration at commit 5d91ecc
+   whose chain deck adds reltol 1e-6, with a patience of 10 (schematic with
+   the extracted first stage). Each run took about 215 minutes of wall
+   time, sharing the machine with two CI runs. The table compares them
+   with the CI run of d8b49bb, whose chain deck and circuits are the same.
+
+   ==========================  ==================  ==================
+   Figure                      reltol 1e-6         default tolerances
+   ==========================  ==================  ==================
+   resp_gain, tt, dB           37.2419             37.2418
+   resp_gain, slow, dB         36.8573             36.8576
+   chain ECG gain, tt, dB      39.6382             39.6253
+   chain ECG gain, slow, dB    39.5879             39.5731
+   ==========================  ==================  ==================
+
+   The respiration gain agrees within 0.001 dB and the chain's ECG gain
+   within 0.015 dB, inside the 0.1 dB that the check allows. The testmode
+   check above was made on the circuits of effe542, before stage 2's
+   4.7 pF compensation (note 4.15) and KLU, and was not repeated.
+
 7.6 Start-up band test on the raw waveforms
    The startup bench took each output's last exit from its band on the raw
    waveforms. Each stage's common mode moves at every carrier edge, so the
