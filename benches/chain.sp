@@ -22,9 +22,9 @@ chain: whole DEVLA circuit, full code, ECG and a 1 ohm step against a twin
 .param fecg     = 20
 .param trelease = 8.01m
 .param tstep    = 10m
-.param ecg_from = 12m
+.param ecg_from = 16m
 .param fit_from = 17m
-.param tstop    = 32.5m
+.param tstop    = 27m
 .csparam ecg_from = {ecg_from}
 .csparam fit_from = {fit_from}
 .csparam tstop    = {tstop}
@@ -120,8 +120,10 @@ echo "step_in_uv = $&step_in_uv"
 * ------------------------------------------------------------------------------
 * ECG sine fit and the plot's waveforms
 * ------------------------------------------------------------------------------
-* tools/sine_gain.py fits the 20 Hz sine from ecg_from to the end, 0.4 of a
-* period that starts 3 ms after the code is applied.
+* tools/sine_gain.py averages both waveforms over 2 ms, which holds 2 PH1
+* cycles, 19 carrier periods and one period of the 500 Hz product of the two,
+* then fits the 20 Hz sine from ecg_from to the end. The fit starts after the
+* ECG output's settling from the code and PRECHARGE (near 2 mV at 12 ms).
 let f_sine_hz   = 20
 let fit_from_ms = ecg_from * 1e3
 echo "f_sine_hz = $&f_sine_hz"

@@ -6,7 +6,7 @@ conversion: carrier conversion of the analog core at full code
 * can be applied a few carrier periods after SETTLE falls. Both stage outputs
 * are demodulated here by the PHI sign, which is what the I demodulator passes
 * to the baseband low-pass, so the figure needs no baseband settling and the
-* run covers 4.6 ms in place of the chain bench's 32.5 ms.
+* run covers 4.6 ms in place of the chain bench's 27 ms.
 
 .param t_phases = {5/9.5k}
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice

@@ -21,7 +21,7 @@ startup: whole DEVLA circuit from a supply ramp, carrier at full code
 .include $ROOT/benches/whole_chain.spice
 .include $ROOT/benches/body_model.spice
 
-.param tstop = 32m
+.param tstop = 24m
 .csparam tstop = {tstop}
 
 vdd     vdd     0       pwl(0 {vdd*supply_start} {t_ramp} {vdd})

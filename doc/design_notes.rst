@@ -942,6 +942,45 @@ named, unless a note says otherwise.
    is the circuit's or the integrator's is not found, and it stays on the
    pending list (carrier_reference_low_supply).
 
+6.18 Shorter chain run
+   The ECG output of the chain carries a 500 Hz tone, the product of the
+   9.5 kHz carrier and the 1 kHz PH1 clock (9500 - 9 x 1000), about
+   550 uV after the probe filter at tt, and a settling of near 2 mV at
+   12 ms that has decayed by 16 ms. The fit from 12 ms over 0.41 of a
+   period took in both, and its figure moved by 0.47 dB as the window's
+   end moved from 32.5 to 25 ms (note 6.16). tools/sine_gain.py can now
+   average both waveforms over 2 ms before the fit, which holds two PH1
+   cycles, 19 carrier periods and one period of the 500 Hz tone, and it
+   corrects the sine for the average's own loss at 20 Hz. The chain bench
+   fits from 16 ms with that average and ends at 27 ms, where it ended at
+   32.5 ms, so its run carries the carrier for 19 ms instead of 24.5 ms.
+   The respiration step is still averaged from 17 ms to the end.
+
+   The table gives both fits on the waveforms of the CI run of d8b49bb and
+   of the two reltol 1e-6 runs of note 7.5, the new one cut at 27 ms
+   exactly as the shorter deck ends (schematic with the extracted first
+   stage). At tt the fit residual fell from 491 to 13 uV rms.
+
+   ================  =========  =================  ==================
+   Run               Corner     fit 12 to 32.5 ms  average, 16 to 27 ms
+   ================  =========  =================  ==================
+   CI of d8b49bb     tt         39.6253 dB         39.7449 dB
+   CI of d8b49bb     slow       39.5731 dB         39.6548 dB
+   CI of d8b49bb     fast       39.6704 dB         39.7524 dB
+   CI of d8b49bb     tt, 4 mV   39.6376 dB         39.7241 dB
+   reltol 1e-6       tt         39.6382 dB         39.7335 dB
+   reltol 1e-6       slow       39.5879 dB         39.6938 dB
+   ================  =========  =================  ==================
+
+   With the average, windows from 16 ms that end between 26 and 32.5 ms
+   agree within 0.03 dB at every corner, and the reltol 1e-6 runs agree
+   with the default ones within 0.012 dB at tt and 0.04 dB at slow. On
+   the same waveforms the step from 17 to 27 ms reads 37.2408, 36.8541,
+   37.4933 and 37.2439 dB against 37.2418, 36.8576, 37.4935 and
+   37.2453 dB to 32.5 ms. signoff sim of the shorter chain bench at tt
+   read 37.2386 dB (its input baseline is now averaged over 17 to 27 ms
+   as well) and 39.7449 dB, with 0.05 uV between the step's two halves.
+
 7. Whole chain
 --------------
 
@@ -974,10 +1013,10 @@ named, unless a note says otherwise.
    drifts. The chain bench now runs two analog cores on the same sequencer
    outputs, and only the first sees the step, which comes at 10 ms while
    PRECHARGE holds the baseband fast. The difference of their I outputs is
-   averaged over the two halves of the window from 17 to 32.5 ms, and the
-   bench prints both halves' disagreement (step_drift_uv). The ECG gain is
-   fitted from 12 ms, 3 ms after the code is applied, over 0.41 of a
-   period. A 12 ms run of
+   averaged over the two halves of the window from 17 ms to the end, and
+   the bench prints both halves' disagreement (step_drift_uv). The ECG
+   gain is fitted from 16 ms after a 2 ms average (note 6.18). A 12 ms run
+   of
    the pair at tt gave 95 uV between the two cores, which confirms that
    the twin follows the first rig's sequencer.
 
@@ -1046,6 +1085,14 @@ named, unless a note says otherwise.
    watched signal now passes two 1 kHz RC sections first, and a whole
    sign-off run of commit f4a3f3f read 11.65, 11.71 and 11.57 ms at tt,
    slow and fast in a 32 ms run, set by the I output after PRECHARGE.
+   The run now ends at 24 ms, so its final values come from 19 to 24 ms
+   and its drift test compares that window with 14 to 19 ms. signoff sim
+   of the startup bench (schematic with the extracted first stage) read
+   11.653, 11.725 and 11.573 ms at tt, slow and fast, against 11.678,
+   11.750 and 11.590 ms over 32 ms in the CI run of d8b49bb. The common
+   modes drifted by 0.88, 0.71 and 1.43 mV and the I output by 0.002,
+   0.031 and 0.273 mV between the two windows, against the 5 and 1 mV
+   that the bench allows.
 
 
 8. First stage layout

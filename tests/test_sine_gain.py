@@ -67,3 +67,29 @@ def test_fit_sine_scales_with_amplitude():
     value = 0.9 + 0.1 * time + 2e-3 * np.sin(2 * math.pi * 20 * time - 1.1)
     assert sine_gain.fit_sine(time, value, 20.0) == pytest.approx(2e-3, rel=1e-4)
     assert sine_gain.fit_sine(time, 2 * value, 20.0) == pytest.approx(4e-3, rel=1e-4)
+
+
+def test_average_removes_clock_ripple(tmp_path):
+    time = np.arange(0, 27e-3, 20e-6)
+    signal = 2e-3 * np.sin(2 * math.pi * 20 * (time - 8.01e-3))
+    ripple = 3e-3 * np.sin(2 * math.pi * 500 * time) + 5e-3 * np.sign(np.sin(2 * math.pi * 9.5e3 * time + 0.3))
+    output = 0.9 + 0.02 * time + 10 ** (39.7 / 20) * signal + ripple
+    waves = tmp_path / "sine_waves.txt"
+    np.savetxt(waves, np.column_stack([time, signal, time, output]))
+    log = tmp_path / "run.log"
+    log.write_text("f_sine_hz = 20\nfit_from_ms = 16\n")
+    plain = run(waves, log, ["gain_db", "--min-periods", "0.2"])
+    averaged = run(waves, log, ["gain_db", "--min-periods", "0.2", "--average-ms", "2"])
+    assert plain.returncode == 0 and averaged.returncode == 0, plain.stderr + averaged.stderr
+    assert abs(figures(plain.stdout)["gain_db"] - 39.7) > 0.05
+    assert figures(averaged.stdout)["gain_db"] == pytest.approx(39.7, abs=0.01)
+    assert figures(averaged.stdout)["input_mv"] == pytest.approx(2.0, rel=2e-3)
+
+
+def test_average_needs_even_samples(tmp_path):
+    waves, log = write_run(tmp_path, [40.0])
+    data = np.loadtxt(waves)
+    data[5::7, 0::2] += 3e-6
+    np.savetxt(waves, data)
+    done = run(waves, log, ["gain_db", "--average-ms", "2"])
+    assert done.returncode != 0

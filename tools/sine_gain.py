@@ -5,7 +5,9 @@
 """Gain of a sine at a known frequency, fitted over any part of a period.
 
 Each waveform is fitted with an offset, a slope and the sine's two phases, so
-a window shorter than one period still gives the amplitude.
+a window shorter than one period still gives the amplitude. A moving average
+over a whole number of periods of the clock ripple may go first. It scales the
+sine by the same factor at the input and the output, so the gain is unchanged.
 """
 
 import argparse
@@ -58,6 +60,25 @@ def fit_sine(time, value, frequency):
     return float(math.hypot(coeff[2], coeff[3]))
 
 
+def moving_average(time, waves, span):
+    """Centred moving average over span seconds of evenly sampled waveforms."""
+    step = np.diff(time)
+    if np.max(np.abs(step - step[0])) > 1e-6 * step[0]:
+        raise ValueError("averaging needs evenly spaced samples")
+    count = int(round(span / step[0]))
+    if count < 2 or abs(count * step[0] - span) > 1e-6 * span:
+        raise ValueError(f"the average of {span} s is not a whole number of samples")
+    kernel = np.ones(count) / count
+    averaged = {name: np.convolve(value, kernel, mode="valid") for name, value in waves.items()}
+    return np.convolve(time, kernel, mode="valid"), averaged, count, step[0]
+
+
+def average_gain(frequency, count, step):
+    """Gain of a moving average of count samples at one frequency."""
+    angle = math.pi * frequency * step
+    return math.sin(count * angle) / (count * math.sin(angle))
+
+
 # ------------------------------------------------------------------------------
 # Command
 # ------------------------------------------------------------------------------
@@ -70,6 +91,10 @@ def main(argv=None):
                         help="run log holding f_sine_hz and fit_from_ms")
     parser.add_argument("--outputs", nargs="+", required=True,
                         help="printed gain name for each output column, in order")
+    parser.add_argument("--average-ms", type=float, default=0.0,
+                        help="moving average over this span before the fit")
+    parser.add_argument("--min-periods", type=float, default=0.4,
+                        help="shortest fit window, in periods of the sine")
     args = parser.parse_args(argv)
 
     figures = read_figures(args.log)
@@ -81,14 +106,22 @@ def main(argv=None):
 
     time, waves = read_waves(args.waves, ["input"] + args.outputs)
     window = time >= figures["fit_from_ms"] * 1e-3
-    if time[window].size < 100 or time[-1] - time[window][0] < 0.4 / figures["f_sine_hz"]:
-        raise SystemExit("sine_gain: the fit window is shorter than 0.4 of a period")
-    amplitude_in = fit_sine(time[window], waves["input"][window], figures["f_sine_hz"])
+    if time[window].size < 100 or time[-1] - time[window][0] < args.min_periods / figures["f_sine_hz"]:
+        raise SystemExit(f"sine_gain: the fit window is shorter than {args.min_periods} of a period")
+    time = time[window]
+    waves = {name: value[window] for name, value in waves.items()}
+    scale = 1.0
+    if args.average_ms > 0:
+        time, waves, count, step = moving_average(time, waves, args.average_ms * 1e-3)
+        if time.size < 100:
+            raise SystemExit("sine_gain: too few samples are left after the average")
+        scale = average_gain(figures["f_sine_hz"], count, step)
+    amplitude_in = fit_sine(time, waves["input"], figures["f_sine_hz"]) / scale
     if not amplitude_in > 0:
         raise SystemExit("sine_gain: no input sine")
     print(f"input_mv = {amplitude_in * 1e3:.4f}")
     for name in args.outputs:
-        amplitude = fit_sine(time[window], waves[name][window], figures["f_sine_hz"])
+        amplitude = fit_sine(time, waves[name], figures["f_sine_hz"]) / scale
         print(f"{name} = {20 * math.log10(amplitude / amplitude_in):.4f}")
     return 0
 
