@@ -11,9 +11,10 @@ startup: whole DEVLA circuit from a supply ramp, carrier at full code
 * The supply rises in 10 us. With a 100 us ramp the run at fast took 71
 * minutes against 27 at tt (CI run of 5d91ecc), in steps near 0.26 ns once
 * the supply passed 0.48 V, while the carrier's NMOS reference cascode node
-* (NREFT) turned back and forth within 50 uV every few steps (DEVLA design
-* notes, note 6.17). The settle time, near 11.6 ms, is set by SETTLE,
-* PRECHARGE and the baseband, not by the ramp.
+* (NREFT) turned back and forth within 50 uV every few steps, where the kit
+* model's drain capacitance folds at 0 V on a drain with no DC path (DEVLA
+* design notes, notes 6.17 and 6.19). The settle time, near 11.6 ms, is set
+* by SETTLE, PRECHARGE and the baseband, not by the ramp.
 .param t_ramp       = 10u
 .param test_mode    = 0
 .param t_reset      = 300u

@@ -544,5 +544,5 @@ Tolerance check of testmode       the chain agrees with a run at reltol 1e-6 wit
 CPU budget                        a whole CI run took 339 CPU-minutes against the 150 of the budget
 Injection start dependence        the injection figure at slow depends on how its operating point was found
 Noise bench at fast               its operating points come from ngspice's transient fallback
-Reference node at low supply      at fast, as the supply passes 0.5 V, the carrier's NMOS reference cascode node moves within 50 uV and the simulator steps near 0.26 ns; the start-up bench ramps in 10 us
+Floating drains at start-up       while the supply ramps, drains with no DC path rise above the supply in the kit's quasi-static model; the first stage's are not examined
 ================================  ===============================================================

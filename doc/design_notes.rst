@@ -938,9 +938,8 @@ named, unless a note says otherwise.
    10 us the run reached 200 us in 2423 time points and 14.5 CPU-seconds.
    The startup bench now ramps in 10 us; RST_N still rises at 300 us, and
    the settle time (11.68 ms at tt with the longer ramp) is set by SETTLE,
-   PRECHARGE and the baseband. Whether the movement of NREFT at low supply
-   is the circuit's or the integrator's is not found, and it stays on the
-   pending list (carrier_reference_low_supply).
+   PRECHARGE and the baseband. Note 6.19 gives the cause of the movement
+   of NREFT.
 
 6.18 Shorter chain run
    The ECG output of the chain carries a 500 Hz tone, the product of the
@@ -980,6 +979,114 @@ named, unless a note says otherwise.
    37.2453 dB to 32.5 ms. signoff sim of the shorter chain bench at tt
    read 37.2386 dB (its input baseline is now averaged over 17 to 27 ms
    as well) and 39.7449 dB, with 0.05 uV between the step's two halves.
+
+6.19 Floating drains on the carrier's NMOS gate line
+   The movement of NREFT in note 6.17 is not an oscillation of the
+   carrier reference. It comes from the kit's charge model of the long
+   NMOS units on GN (XMNREF, XMNTR, XMNTAIL and XMNO0 to XMNO3) while
+   their drains have no DC path. Below about 0.6 V at fast the reference
+   receiver passes only picoamperes (41 pA into CN at 0.48 V, operating
+   point), which cannot charge the 10 pF of gate on GN during a 100 us
+   ramp. CN, GN and the drains NREFT, NTRT and ND0 to ND3 therefore stay
+   within a few millivolts of ground and cross 0 V, where each unit's
+   source and drain exchange.
+
+   At that crossing the model's capacitance on the drain is not
+   continuous. With the supply at 0.48 V and GN and CN held at -0.1 and
+   -0.5 mV, the capacitance at NREFT (1 MHz, fast) read 0.347 pF at 0 V
+   and above, -0.021 pF just below 0 V, negative down to -2.3 mV, and
+   0.030 pF at -6 mV. The node's charge folds at 0 V, so a node that
+   reaches it must jump to about -4.6 mV. The runs show that jump, 4 to
+   5 mV within a few tens of picoseconds, and before it the default
+   tolerance lets the solution turn across 0 V every few steps. In a
+   diagnostic copy of the kit's nfet_01v8 that gives the drain no share
+   of the channel charge (xpart = 1 instead of 0) the capacitance stays
+   between 0.32 and 0.75 pF, and the fold, the jump and the turns are
+   gone.
+
+   The table compares copies of the startup bench's run deck (fast,
+   extracted first stage, 100 us ramp) with a deck of the bias and
+   carrier source alone (fast, 100 us ramp, 1 us maximum step). In the
+   whole circuit at reltol 1e-3 NREFT turned 108 times within -46 to
+   +84 uV before its jump at 24.41 us, with a median step of 0.44 ns, and
+   by 26.5 us ND0 and ND1 had crossed 0 V 347 and 201 times. At reltol
+   1e-6 NREFT did not turn, the median step was 3.6 ns and the jump came
+   at 24.07 us. In the deck of the two cells NTRT and ND1 crossed 0 V
+   6193 and 6505 times with the kit model and twice with xpart = 1.
+
+   ==============================  =======  ======  =====
+   Run                             End      Points  CPU s
+   ==============================  =======  ======  =====
+   whole circuit, reltol 1e-3      25.5 us     684     36
+   whole circuit, reltol 1e-6      25.5 us     974     17
+   whole circuit, reltol 1e-3      30 us     16550    868
+   whole circuit, reltol 1e-6      100 us     4869    175
+   bias and carrier, kit model     40 us     38437    216
+   bias and carrier, xpart = 1     40 us        51    0.7
+   ==============================  =======  ======  =====
+
+   The reference loop was also checked with the supply held, which is
+   the state that a slow supply passes through. Broken at XMNREF's gate
+   in the deck of the two cells, its gain at fast read as in the table,
+   with one dominant pole and no peak in the impedance at NREFT. At 1.6
+   to 2.0 V at tt and slow it read 45.3 to 47.1 dB, 374 to 391 kHz and
+   87 degrees of margin. A 5 fC kick into NREFT at each held supply raised
+   it by 23 to 37 uV with no turn over 5 us, and runs at reltol 1e-3, at
+   1e-6 and with a 50 ps maximum step agreed within 0.2 %. At 166 MHz, the
+   rate of the turns in note 6.17, the loop gain at 0.5 V is -62 dB.
+
+   ======  =====  ======  =========  ======  =======
+   Supply  NREFT  XMCOPY  Loop gain  Unity   Margin
+   (V)     (mV)           (dB)       (Hz)    (deg)
+   ======  =====  ======  =========  ======  =======
+   0.45     37.1  19 pA     5.8         23     119
+   0.48     39.5  41 pA     8.1         46     111
+   0.50     40.7  68 pA     9.2         71     108
+   0.52     41.6  114 pA   10.1        112     106
+   0.55     42.9  240 pA   11.0        216     104
+   1.6     213.4  800 nA   42.6       347k      87
+   2.0     213.8  802 nA   42.6       348k      87
+   ======  =====  ======  =========  ======  =======
+
+6.20 Floating drains above the supply at start-up
+   Later in the ramp the same units lift their drains far above the
+   supply. As GN rises through about 0.1 to 0.4 V, NREFT, NTRT and ND0 to
+   ND3 reach 3.60 to 3.70 V at 17.6 us in a copy of the startup bench's
+   run deck at fast with its 10 us ramp, and NREFT is back within 30 mV
+   of its final 0.214 V by 20 us. The kit model is quasi-static and gives
+   the drain 40 % of the channel charge (xpart = 0). The drain of XMNREF
+   has no DC path while XMNCREF is off, and the channel under its 2.66 pF
+   of gate forms as GN rises, so the drain is pumped. A real drain cannot
+   feed the channel once it sits a few kT/q above the source, and nothing
+   else in these cells drives a drain above the 2 V supply, so the
+   excursion is the model's. With xpart = 1 on the seven units the six drains peak at
+   0.214 V or less, while the transient NQS option of ngspice
+   (trnqsmod = 1) left NREFT at 3.1 to 3.8 V. The table gives NREFT's
+   peak in the deck of the bias and carrier source alone.
+
+   ======  ======  ===========  ===========
+   Corner  Ramp    reltol 1e-3  reltol 1e-6
+   ======  ======  ===========  ===========
+   tt      10 us   3.18 V       3.76 V
+   tt      100 us  2.97 V       3.26 V
+   slow    10 us   2.86 V       3.56 V
+   slow    100 us  2.88 V       3.10 V
+   fast    10 us   3.32 V       3.74 V
+   fast    100 us  3.05 V       3.19 V
+   ======  ======  ===========  ===========
+
+   With a 5 ms ramp at fast NREFT stays between 2 and 15 mV from 0.2 to
+   0.6 V and peaks at its final 0.214 V, and both tolerances agree to
+   three digits. None of this
+   reaches a figure, and at 1.6 to 2.0 V the reference sits at its
+   operating point at every corner, so the circuit is not changed. The
+   startup bench keeps its 10 us ramp, with which its run deck at fast
+   reaches 40 us in 11 CPU-seconds. An overvoltage check of the start-up
+   runs would have to set these drains aside. The extracted first stage
+   shows excursions of the same size (DUMPM 4.1 V at 2.6 us), which were
+   not examined. The bench's ideal 200 nA reference also holds IBIAS at
+   0.63 V from the first instant, above the supply until the supply
+   passes that value.
 
 7. Whole chain
 --------------
