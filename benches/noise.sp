@@ -29,8 +29,10 @@ noise: preamplifier input noise at 9.5 kHz and in the ECG band
 .csparam shares   = {shares}
 
 * rshunt gives the SC resistors' floating middle nodes a DC path. At 1e16 ohm it
-* carries under 0.1 fA. With gmin at 1e-15 the slow corner finds no operating
-* point; 1e-14 and 1e-13 give the same figures there within 0.1%.
+* carries under 0.1 fA. gmin across the spare cells' switch junctions adds to
+* the charge they move, which lowers Req by 0.3 to 0.5 % at 1e-14 and by 4 %
+* at 1e-13. With the DC paths below, gmin leaves the stages' operating points
+* where they are.
 .options sparse gmin=1e-14 rshunt=1e16
 
 * ------------------------------------------------------------------------------
@@ -87,6 +89,18 @@ xwdemq  dqp dqn 0 demodulator_wires
 xwbbi   ioutp ioutn 0 baseband_lpf_wires
 xwbbq   qoutp qoutn 0 baseband_lpf_wires
 
+* DC paths of the held SC resistors and sense pseudo-resistors
+.include $ROOT/benches/dc_path.spice
+
+xdc1a   xstage1.ga   s1n  dc_path
+xdc1b   xstage1.gb   s1p  dc_path
+xdc1p   xstage1.cms  s1p  dc_path
+xdc1n   xstage1.cms  s1n  dc_path
+xdc2a   xstage2.ga   s2n  dc_path
+xdc2b   xstage2.gb   s2p  dc_path
+xdc2p   xstage2.cms  s2p  dc_path
+xdc2n   xstage2.cms  s2n  dc_path
+
 * ------------------------------------------------------------------------------
 * Spare SC resistors for Req
 * ------------------------------------------------------------------------------
@@ -114,8 +128,6 @@ save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(kelvin) i(vecg) v(xstage1.ga) i(v
 * ------------------------------------------------------------------------------
 * Operating point
 * ------------------------------------------------------------------------------
-* The input nodes have no DC path with the switches held, so they sit where
-* their junction leakages balance rather than at the output level.
 op
 let kt4 = 4 * 1.380649e-23 * v(kelvin)
 let s1_cm = (v(s1p) + v(s1n)) / 2

@@ -2,9 +2,10 @@ stage1_gain: first preamplifier stage closed-loop gain and bandwidth
 * ==============================================================================
 * stage1_gain.sp  stage-1 gain at 10 Hz and -3 dB bandwidth, stage 2 as load
 * ==============================================================================
-* The SC resistors are held with PH1 high, so the gate nodes sit where their
-* junction leakages balance. The stage is driven from the body model's 2 kohm
-* electrodes and loaded by the second stage's input.
+* The SC resistors are held with PH1 high, and each held stage takes the DC
+* paths of its SC resistors and sense pseudo-resistors from dc_path. The stage
+* is driven from the body model's 2 kohm electrodes and loaded by the second
+* stage's input.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/sc_resistor.spice
@@ -39,6 +40,19 @@ rref    mid     vcm     2k
 
 xdut    ra la s1p s1n vcm ph1 ph2 settle iref1 vdd 0 preamp_stage1
 xload   s1p s1n s2p s2n vcm ph1 ph2 settle iref2 vdd 0 preamp_stage2
+
+* ------------------------------------------------------------------------------
+* DC paths of the held stages
+* ------------------------------------------------------------------------------
+.include $ROOT/benches/dc_path.spice
+xdc1a   xdut.ga     s1n     dc_path
+xdc1b   xdut.gb     s1p     dc_path
+xdc1p   xdut.cms    s1p     dc_path
+xdc1n   xdut.cms    s1n     dc_path
+xdc2a   xload.ga    s2n     dc_path
+xdc2b   xload.gb    s2p     dc_path
+xdc2p   xload.cms   s2p     dc_path
+xdc2n   xload.cms   s2n     dc_path
 
 .control
 set num_threads=1

@@ -543,6 +543,5 @@ Respiration resolution (stretch)  about 0.26 to 0.28 ohm against 0.1 in the mode
 Tolerance check of testmode       the chain agrees with a run at reltol 1e-6 within 0.015 dB, but testmode's check predates stage 2's 4.7 pF compensation
 CPU budget                        a whole CI run took 339 CPU-minutes against the 150 of the budget
 Injection start dependence        the injection figure at slow depends on how its operating point was found
-Noise bench at fast               its operating points come from ngspice's transient fallback
 Floating drains at start-up       while the supply ramps, drains with no DC path rise above the supply in the kit's quasi-static model; the first stage's are not examined
 ================================  ===============================================================

@@ -1520,14 +1520,70 @@ the table below through tools/crossings_table.py. The target is not part of
    predate the change of note 1.9, which moved the currents by less than
    0.1 %.
 
-11.5 Operating points of the noise bench at fast
-   At gmin 1e-14 all eight operating points of the noise bench at fast come
-   from the transient fallback. The stage-1 input reads 0.841 V and
-   input_noise_9k5 reads 49.04 nV/rtHz, in 291 CPU-seconds. At gmin 1e-13
-   (scratch copy) they converge and read 0.985 V and 49.08 nV/rtHz in 77
-   CPU-seconds. At tt the density moves from 49.569 to 49.567 nV/rtHz, but
-   ecg_band_noise moves from 9.838 to 9.975 uVrms, against the 0.1 % that
-   the bench's own comment gives for the two settings. The change is not
-   made, and the item stays on the pending list. The stage-1 input figures
-   at fast in note 9.3 may come from the same fallback, which was not
-   checked.
+11.5 Operating points of the noise bench
+   The noise bench holds PH1 high and SETTLE low. Nothing but gmin and
+   junction leakage then ties the input nodes (ga, gb) of either stage, the
+   switched nodes of its SC cells or its CMFB sense node, whose
+   pseudo-resistors are of the order of 1e13 ohm, so neither stage has DC
+   feedback. Only rshunt ties the SC cells' middle nodes. At gmin 1e-14
+   ngspice's first Newton solve failed at every corner. At tt and slow true
+   gmin stepping then completed, and at fast all eight operating points came
+   from the transient fallback. The fallback runs only a short transient and
+   leaves slow nodes where the supplies left them. The SC middle nodes read
+   0.26 to 0.34 V where the DC solution puts them at 0 V, and the stage-1
+   input read 0.841 V at gmin 1e-14 and 0.599 V at 1e-15. At gmin 1e-13 the
+   fast corner converged at 0.985 V, which is gmin's own divider between the
+   input node's N junctions to VSS and P junctions to VDD.
+
+   In operation the SC resistors hold each input node at its output, and
+   SETTLE leaves the sense node at the output common mode, where the
+   pseudo-resistors then hold it. The injection bench at fast (extracted
+   first stage, switching, 4.25 to 6.25 ms) reads 0.976 V on both stage-1
+   input nodes and 1.012 V on those of stage 2. The noise bench therefore
+   places a DC path (dc_path) across each SC resistor and each pair of sense
+   pseudo-resistors of both stages. It is a gyrator with a 1 mF capacitor,
+   which acts as a 1e15 H inductor, a short at DC and 3e15 ohm at 0.5 Hz. A
+   real 1e15 H inductor stopped the bench's transient at its first step.
+   Every operating point now completes by dynamic gmin stepping at all three
+   corners, with no failed stepping and no transient fallback. The stage-1
+   input and output common mode read 0.870, 0.768 and 0.976 V at tt, slow
+   and fast. They move by less than 0.2 mV from gmin 1e-13 to 1e-16 at tt
+   and fast and from 1e-13 to 1e-14 at slow, where gmin 1e-16 finds no
+   operating point.
+
+   The figures of the noise bench (extracted first stage, gmin 1e-14) are
+   given below before and after the change. CPU is the user time of signoff
+   sim, extraction included.
+
+   ======  ===============  ===============  ===============  ==========
+   Corner  Stage-1 input    input_noise_9k5  ecg_band_noise   CPU
+   ======  ===============  ===============  ===============  ==========
+   tt      0.887 / 0.870 V  49.569 / 49.578  9.838 / 9.840    65 / 54 s
+   slow    0.790 / 0.768 V  50.901 / 50.896  9.395 / 9.395    64 / 46 s
+   fast    0.841 / 0.976 V  49.040 / 49.090  10.187 / 10.135  172 / 51 s
+   ======  ===============  ===============  ===============  ==========
+
+   The 1.4 % move of ecg_band_noise at tt between gmin 1e-14 and 1e-13 is not
+   in .noise, whose part of the band moves by 0.02 %. It is the SC
+   resistors' added noise, through the spare cells' Req. gmin conducts
+   across each junction on a cell's A terminal and on the switched node that
+   joins it in PH2, and the Req transient counts that current as charge. At
+   tt the charge per volt per cycle reads 4.425 fF at gmin 1e-14 and
+   4.616 fF at 1e-13, about 2.1 times the change of gmin over f_clock, so Req
+   falls from 226.0 to 216.7 Gohm and the SC term rises by 2.1 %. gmin 1e-13
+   for the transient alone gives the same move (9.976 uVrms), and with the DC
+   paths, whose operating point does not move with gmin, the move stays
+   (9.840 and 9.977 uVrms). Against gmin 1e-16, gmin 1e-14 reads Req 0.3 %
+   low at tt and 0.5 % low at fast, which moves ecg_band_noise by 0.09 and
+   0.18 % and input_noise_9k5 by less than 0.02 %, so the bench keeps
+   gmin 1e-14.
+
+   The stage1_gain bench held its switches the same way, and at
+   fast_rc_high both of its operating points came from the transient
+   fallback (gate 0.844 V). benches/dc_path.spice now holds the path, and
+   both benches place it. Every operating point of the stage1_gain bench
+   completes by gmin stepping, and signoff sim of the first stage's own
+   configuration (extracted stage) reads the gate at 0.870, 0.768 and
+   0.976 V and the gain at 19.958, 19.962 and 19.952 dB at tt, slow and
+   fast, against 19.959, 19.962 and 19.949 dB in the CI run of d8b49bb.
+   The bandwidth at fast moved from 60.1 to 57.1 kHz.
