@@ -1586,4 +1586,10 @@ the table below through tools/crossings_table.py. The target is not part of
    configuration (extracted stage) reads the gate at 0.870, 0.768 and
    0.976 V and the gain at 19.958, 19.962 and 19.952 dB at tt, slow and
    fast, against 19.959, 19.962 and 19.949 dB in the CI run of d8b49bb.
-   The bandwidth at fast moved from 60.1 to 57.1 kHz.
+   The bandwidth at fast moved from 60.1 to 57.1 kHz. The model's stage
+   deck also holds its switches, and at fast its six operating points came
+   from the transient fallback in the CI run of d8b49bb. It now places the
+   same paths, and its log at fast shows no fallback. The model bench
+   (signoff sim, schematic with the extracted first stage) reads
+   model_agreement 0.160 and 0.053 dB at tt and fast, against 0.167 and
+   0.035 dB.

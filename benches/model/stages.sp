@@ -17,7 +17,7 @@ model stages: closed-loop responses and input noise of the preamplifier and low-
 .csparam noise_runs = {noise_runs}
 
 * rshunt gives the SC resistors' floating middle nodes a DC path, as in the
-* noise bench, where gmin 1e-14 was found to converge at every corner.
+* noise bench.
 .options sparse gmin=1e-14 rshunt=1e16
 
 * ------------------------------------------------------------------------------
@@ -73,6 +73,17 @@ xwdemi  dip din 0 demodulator_wires
 xwdemq  dqp dqn 0 demodulator_wires
 xwbbi   ioutp ioutn 0 baseband_lpf_wires
 xwbbq   qoutp qoutn 0 baseband_lpf_wires
+
+* DC paths of the held SC resistors and sense pseudo-resistors
+.include $ROOT/benches/dc_path.spice
+xdc1a   xstage1.ga   s1n  dc_path
+xdc1b   xstage1.gb   s1p  dc_path
+xdc1p   xstage1.cms  s1p  dc_path
+xdc1n   xstage1.cms  s1n  dc_path
+xdc2a   xstage2.ga   s2n  dc_path
+xdc2b   xstage2.gb   s2p  dc_path
+xdc2p   xstage2.cms  s2p  dc_path
+xdc2n   xstage2.cms  s2n  dc_path
 
 * body model, noiseless, so that each density is the circuit's own
 vecg    ea      eb      dc 0 ac 1
