@@ -1268,8 +1268,9 @@ the table below through tools/crossings_table.py. The target is not part of
 ``make check``.
 
 9.1 Figures at the crossings
-   The table below was written by tools/crossings_table.py from those runs
-   (configuration benches/crossings.toml). The first stage is extracted from
+   The table below was written by tools/crossings_table.py from the runs
+   of ``make -j3 crossings`` at commit 233f4bb (configuration
+   benches/crossings.toml). The first stage is extracted from
    its layout in every run that contains it (stage1_gain, loops and noise),
    and every other block is its schematic. The carrier, sc_resistor,
    stage2_loaded, filters_ecg, filters_baseband and testnet_check benches
@@ -1280,35 +1281,35 @@ the table below through tools/crossings_table.py. The target is not part of
    project's own configurations that judges the figure, and signoff sim
    judged it at each crossing.
 
-   ==============  ================  =====================  =======  ===============  ==============  ===============  ==============  ==============  ========
-   Block           Bench             Figure                 Unit     slow_cold_typ    fast_hot_low    fast_rc_high     slow_rc_low     Limit           Status
-   ==============  ================  =====================  =======  ===============  ==============  ===============  ==============  ==============  ========
-   carrier_source  carrier           imbalance_na           nA       -30.63 to 32.43  -33.8 to 23.53  -33.08 to 25.03  -29.1 to 33.5   -50 to 50       pass
-   carrier_source  carrier           carrier_ua             uA       1.47 to 1.548    1.474 to 1.542  1.477 to 1.546   1.471 to 1.548  none
-   carrier_source  carrier           supply_ua              uA       3.43 to 3.603    3.483 to 3.646  3.539 to 3.715   3.432 to 3.605  none
-   sc_resistor     sc_resistor       charge_per_volt_ff     fF       4.296            3.664           5.034            3.604           none
-   sc_resistor     sc_resistor       req_gohm               Gohm     232.8            272.9           198.7            277.5           none
-   preamp_stage1   stage1_gain       gain_db                dB       19.96            19.94           19.96            19.96           19.5 to 20.5    pass
-   preamp_stage1   stage1_gain       bandwidth_khz          kHz      83.68            52.51           66.82            88.74           none
-   preamp_stage2   stage2_loaded     gain_db                dB       19.96            19.96           19.95            19.96           19.5 to 20.5    pass
-   preamp_stage2   stage2_loaded     stage2_supply_ua       uA       8.063            8.364           8.555            8.063           none
-   stability       loops             signal_pm_deg          deg      77.79            78.02           76.95            78.45           >= 45           pass
-   stability       loops             common_mode_pm_deg     deg      61.12            71.21           61.8             59.56           >= 45           pass
-   stability       loops             stage1_bw_hz           kHz      82.02            61.21           61.42            86.87           none
-   stability       loops             stage2_bw_hz           kHz      28.83            32.49           22.61            34.94           none
-   ecg_lpf         filters_ecg       gain_10hz_db           dB       -0.03437         -0.02836        -0.03575         -0.0306         none
-   ecg_lpf         filters_ecg       corner_hz              Hz       154.9            149.4           124.2            173.3           none
-   ecg_lpf         filters_ecg       carrier_gain_shift_db  dB       -0.02165         0.005366        -0.03223         -0.01793        none
-   baseband_lpf    filters_baseband  baseline_mv            mV       503.3            501.8           502.4            503.4           none
-   baseband_lpf    filters_baseband  dc_gain                         0.9993           0.9971          0.9984           0.9993          none
-   baseband_lpf    filters_baseband  step_gain                       0.7454           0.743           0.744            0.7447          none
-   baseband_lpf    filters_baseband  step_gain_expect                0.7456           0.7434          0.7443           0.7458          none
-   baseband_lpf    filters_baseband  drift_mv               mV       -0.0091          -0.0127         -0.0117          -0.0218         none
-   test_network    testnet_check     r_step_ohm             ohm      44.37            37.89           50.25            37.99           none
-   test_network    testnet_check     r_step_resistors_ohm   ohm      44.53            37.9            50.26            38.15           none
-   preamplifier    noise             density_9k5_nv         nV/rtHz  48.47            49.91           54.18            45.96           <= 60           pass
-   preamplifier    noise             ecg_band_uv            uVrms    9.314            10.3            10.3             9.261           <= 6 (stretch)  miss all
-   ==============  ================  =====================  =======  ===============  ==============  ===============  ==============  ==============  ========
+   ==============  ================  =====================  =======  ===============  ===============  ===============  ===============  ==============  ========
+   Block           Bench             Figure                 Unit     slow_cold_typ    fast_hot_low     fast_rc_high     slow_rc_low      Limit           Status
+   ==============  ================  =====================  =======  ===============  ===============  ===============  ===============  ==============  ========
+   carrier_source  carrier           imbalance_na           nA       -25.84 to 30.52  -28.73 to 21.91  -27.67 to 23.08  -24.56 to 31.85  -50 to 50       pass
+   carrier_source  carrier           carrier_ua             uA       1.458 to 1.542   1.464 to 1.535   1.466 to 1.538   1.46 to 1.542    none
+   carrier_source  carrier           supply_ua              uA       3.419 to 3.595   3.479 to 3.631   3.534 to 3.694   3.423 to 3.597   none
+   sc_resistor     sc_resistor       charge_per_volt_ff     fF       4.296            3.664            5.034            3.604            none
+   sc_resistor     sc_resistor       req_gohm               Gohm     232.8            272.9            198.7            277.5            none
+   preamp_stage1   stage1_gain       gain_db                dB       19.96            19.94            19.96            19.96            19.5 to 20.5    pass
+   preamp_stage1   stage1_gain       bandwidth_khz          kHz      67.49            51.21            49.95            71.85            none
+   preamp_stage2   stage2_loaded     gain_db                dB       19.98            19.98            19.92            19.98            19.5 to 20.5    pass
+   preamp_stage2   stage2_loaded     stage2_supply_ua       uA       8.063            8.365            8.556            8.063            none
+   stability       loops             signal_pm_deg          deg      77.79            78.02            76.95            78.45            >= 45           pass
+   stability       loops             common_mode_pm_deg     deg      61.12            71.21            61.8             59.56            >= 45           pass
+   stability       loops             stage1_bw_hz           kHz      66.44            51.7             49.75            70.79            none
+   stability       loops             stage2_bw_hz           kHz      41.17            46.43            32.26            49.95            none
+   ecg_lpf         filters_ecg       gain_10hz_db           dB       -0.03437         -0.02836         -0.03575         -0.0306          none
+   ecg_lpf         filters_ecg       corner_hz              Hz       154.9            149.4            124.2            173.3            none
+   ecg_lpf         filters_ecg       carrier_gain_shift_db  dB       -0.02165         0.005366         -0.03223         -0.01793         none
+   baseband_lpf    filters_baseband  baseline_mv            mV       546.7            545.2            545.9            546.8            none
+   baseband_lpf    filters_baseband  dc_gain                         0.9993           0.997            0.9983           0.9993           none
+   baseband_lpf    filters_baseband  step_gain                       0.8102           0.8073           0.8084           0.8091           none
+   baseband_lpf    filters_baseband  step_gain_expect                0.8099           0.8077           0.8087           0.81             none
+   baseband_lpf    filters_baseband  drift_mv               mV       0.01             -0.0149          -0.0117          -0.0316          none
+   test_network    testnet_check     r_step_ohm             ohm      44.37            37.89            50.25            37.99            none
+   test_network    testnet_check     r_step_resistors_ohm   ohm      44.53            37.9             50.26            38.15            none
+   preamplifier    noise             density_9k5_nv         nV/rtHz  48.47            49.51            54.21            45.97            <= 60           pass
+   preamplifier    noise             ecg_band_uv            uVrms    9.346            10.25            10.24            9.308            <= 6 (stretch)  miss all
+   ==============  ================  =====================  =======  ===============  ===============  ===============  ===============  ==============  ========
 
    Every binding row that a block bench carries holds at every crossing.
    The stretch row ecg_band_noise misses at every crossing by about as much
@@ -1368,6 +1369,25 @@ the table below through tools/crossings_table.py. The target is not part of
    conversion bench had put it near -9 %. The row now holds at that
    crossing with 6.7 % to spare. The run took 1669 CPU-seconds.
 
+   The table above predates that compensation. The loops bench in the
+   runs of note 9.1, and in the CI run of d8b49bb at the sign-off corners,
+   gives the following bandwidths (extracted first stage).
+
+   ==============  ===============  ===============
+   Corner          Stage 1 (kHz)    Stage 2 (kHz)
+   ==============  ===============  ===============
+   tt              61.4             40.1
+   slow            62.6             34.5
+   fast            56.8             47.0
+   slow_cold_typ   66.4             41.2
+   fast_hot_low    51.7             46.4
+   fast_rc_high    49.8             32.3
+   slow_rc_low     70.8             50.0
+   ==============  ===============  ===============
+
+   Stage 1 moves by -19 % and +15 % from tt at fast_rc_high and
+   slow_rc_low, and stage 2 by -20 % and +25 %.
+
 9.3 Stage-1 input node at 70 C in held benches
    The stage1_gain and noise benches hold the SC switches, so the stage-1
    input nodes sit where their junction leakages balance. At 70 C that is
@@ -1378,6 +1398,16 @@ the table below through tools/crossings_table.py. The target is not part of
    paths and reads 61.2 and 61.4 kHz. The gain and noise rows of these
    benches hold with the shift.
 
+   Both benches now place the DC paths of note 11.5. In the runs of note
+   9.1 the stage1_gain bench reads the stage-1 input at 0.768, 0.806,
+   0.976 and 0.768 V at slow_cold_typ, fast_hot_low, fast_rc_high and
+   slow_rc_low, equal to its output common mode, and its bandwidth
+   (51.2 kHz at fast_hot_low, 49.95 kHz at fast_rc_high) agrees with the
+   loops bench's within 1 kHz. The noise bench still takes all eight of its
+   operating points at slow_cold_typ, and four at slow_rc_low, from the
+   transient fallback (stage-1 input 0.850 V at slow_cold_typ), so its
+   figures at those two crossings are the fallback's.
+
 9.4 Run cost
    The CPU time of each run of ``make -j2 crossings`` is given below in
    seconds, as /usr/bin/time reports it for signoff sim and its children
@@ -1386,20 +1416,20 @@ the table below through tools/crossings_table.py. The target is not part of
    ================  =============  ============  ============  ===========  ===========
    CPU (s)           slow_cold_typ  fast_hot_low  fast_rc_high  slow_rc_low  First stage
    ================  =============  ============  ============  ===========  ===========
-   carrier           112            106           98            110          absent
-   sc_resistor       16             16            20            16           absent
-   stage1_gain       14             19            38            16           extracted
-   stage2_loaded     163            160           183           165          absent
-   loops             41             32            27            39           extracted
-   filters_ecg       46             43            39            52           absent
-   filters_baseband  83             91            98            95           absent
+   carrier           60             56            54            59           absent
+   sc_resistor       16             15            15            14           absent
+   stage1_gain       11             9             9             10           extracted
+   stage2_loaded     60             58            64            59           absent
+   loops             29             22            27            32           extracted
+   filters_ecg       44             41            42            43           absent
+   filters_baseband  76             81            83            86           absent
    testnet_check     1              1             1             1            absent
-   noise             92             149           178           73           extracted
-   total             568            617           681           567
+   noise             120            66            56            113          extracted
+   total             418            351           352           417
    ================  =============  ============  ============  ===========  ===========
 
-   The 36 runs took 2432 CPU-seconds (40.5 CPU-minutes) and 21 minutes of
-   wall time with two runs at a time. The carrier runs hold 30 samples
+   The 36 runs took 1538 CPU-seconds (25.6 CPU-minutes) and about 12
+   minutes of wall time with three runs at a time on a shared machine. The carrier runs hold 30 samples
    each. The two testmode runs of 9.2 took 2026 CPU-seconds at tt and
    2138 at fast_rc_high, and are not part of the target.
 
