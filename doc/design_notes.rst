@@ -1179,9 +1179,29 @@ named, unless a note says otherwise.
    ==========================  ==================  ==================
 
    The respiration gain agrees within 0.001 dB and the chain's ECG gain
-   within 0.015 dB, inside the 0.1 dB that the check allows. The testmode
-   check above was made on the circuits of effe542, before stage 2's
-   4.7 pF compensation (note 4.15) and KLU, and was not repeated.
+   within 0.015 dB, inside the 0.1 dB that the check allows. Note 6.18
+   compares the shorter chain's ECG fit on the same waveforms.
+
+   The testmode check above was made on the circuits of effe542, before
+   stage 2's 4.7 pF compensation (note 4.15) and KLU. It was repeated at
+   tt and slow by signoff sim of a copy of the DEVLA configuration at
+   commit b43795b whose testmode deck adds reltol 1e-6, with the default
+   charge tolerance (schematic with the extracted first stage). Each run
+   took about 92 minutes of wall time on a shared machine. The table
+   compares them with the CI run of d8b49bb, whose testmode deck and
+   circuits are the same.
+
+   ==========================  ==================  ==================
+   Figure                      reltol 1e-6         default tolerances
+   ==========================  ==================  ==================
+   testmode, tt, %             1.476               1.470
+   testmode, slow, %           -5.586              -5.604
+   I amplitude, tt, uV         4764.3              4764
+   I amplitude, slow, uV       5070.7              5069.7
+   ==========================  ==================  ==================
+
+   The test-mode amplitude agrees within 0.02 % at both corners, inside
+   the 1 % that the check allows.
 
 7.6 Start-up band test on the raw waveforms
    The startup bench took each output's last exit from its band on the raw
