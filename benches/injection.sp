@@ -30,10 +30,12 @@ injection: first-stage input node DC shift from leakage and charge injection
 * which share with the pair once a cycle and keep about 0.66 of their
 * distance from their settled level each cycle. The operating point is
 * therefore taken with both phases high, which ties every SC node to its own
-* end, and the phases part at 5 us. From there the figure approaches its
-* settled value from above (larger magnitude), and four cycles after SETTLE
-* leave it within about 4 mV at slow and fast. The time step is not forced:
-* between edges it grows to tmax.
+* end, and the phases part at 5 us. The floating nodes then start about
+* 70 mV below their settled level, which in the chip the phases reach during
+* the cycles before SETTLE falls, and the figure approaches its settled value
+* from above. Twelve cycles after SETTLE leave it within 0.3 mV at slow and
+* fast (design note 6.21). The time step is not forced: between edges it
+* grows to tmax.
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include $ROOT/spice/devla.spice
@@ -42,7 +44,7 @@ injection: first-stage input node DC shift from leakage and charge injection
 .param cunit    = {sw_cap_mim_ca * (unit_w + sw_cap_mim_dw * 1e6)^2}
 .param period   = 1m
 .param release  = 0.25m
-.param settle   = 4
+.param settle   = 12
 .param cycles   = 2
 .param t_first  = {release + settle * period}
 .param t_last   = {t_first + cycles * period}
@@ -134,7 +136,7 @@ rkin    kin     vcm     1meg
 
 .control
 set num_threads=1
-save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xstage1.gb) v(xstage2.ga) v(xstage2.gb)
+save v(ra) v(la) v(s1p) v(s1n) v(s2p) v(s2n) v(stair) v(kin) v(xstage1.ga) v(xstage1.gb) v(xstage2.ga) v(xstage2.gb) v(xstage2.xsca.mid)
 * The step is bounded by tmax only between edges, where it would otherwise
 * grow to t_last / 50; the former 1 us bound added about 900 steps a cycle.
 tran $&tmax $&t_last 0 $&tmax
@@ -142,60 +144,50 @@ tran $&tmax $&t_last 0 $&tmax
 * ------------------------------------------------------------------------------
 * Net charge per cycle
 * ------------------------------------------------------------------------------
-* The same measure for every node, from its own Cin and Cf sides.
+* The same measure for every node, from its own Cin and Cf sides. Each
+* node's charge is measured as one vector, because meas keeps 7 digits: node
+* voltages near 1 V read to 1 uV, which is 9 aC on Cin, and scattered the
+* fast figure by up to 1.4 mV (design note 6.21).
 * known answer: no Cin, no SC resistor
-meas tran g0_k find v(kin) at=$&t_first
-meas tran g1_k find v(kin) at=$&t_last
-meas tran o0_k find v(stair) at=$&t_first
-meas tran o1_k find v(stair) at=$&t_last
-let q_known = 1e-15 * ((g1_k - o1_k) - (g0_k - o0_k)) / cycles
+let charge_k = 1e-15 * (v(kin) - v(stair))
+meas tran q0_k find charge_k at=$&t_first
+meas tran q1_k find charge_k at=$&t_last
+let q_known = (q1_k - q0_k) / cycles
 set q_known = "$&q_known"
 
-meas tran g0_s1a find v(xstage1.ga) at=$&t_first
-meas tran g1_s1a find v(xstage1.ga) at=$&t_last
-meas tran i0_s1a find v(ra) at=$&t_first
-meas tran i1_s1a find v(ra) at=$&t_last
-meas tran o0_s1a find v(s1n) at=$&t_first
-meas tran o1_s1a find v(s1n) at=$&t_last
+let charge_s1a = cin * (v(xstage1.ga) - v(ra)) + cf * (v(xstage1.ga) - v(s1n))
+meas tran q0_s1a find charge_s1a at=$&t_first
+meas tran q1_s1a find charge_s1a at=$&t_last
 let gap_s1a = v(xstage1.ga) - v(s1n)
 meas tran gap_avg_s1a avg gap_s1a from=$&t_first to=$&t_last
-let q_s1a = (cin * ((g1_s1a - i1_s1a) - (g0_s1a - i0_s1a)) + cf * ((g1_s1a - o1_s1a) - (g0_s1a - o0_s1a))) / cycles
+let q_s1a = (q1_s1a - q0_s1a) / cycles
 set base_s1a = "$&q_s1a"
 set gap_s1a = "$&gap_avg_s1a"
 
-meas tran g0_s1b find v(xstage1.gb) at=$&t_first
-meas tran g1_s1b find v(xstage1.gb) at=$&t_last
-meas tran i0_s1b find v(la) at=$&t_first
-meas tran i1_s1b find v(la) at=$&t_last
-meas tran o0_s1b find v(s1p) at=$&t_first
-meas tran o1_s1b find v(s1p) at=$&t_last
+let charge_s1b = cin * (v(xstage1.gb) - v(la)) + cf * (v(xstage1.gb) - v(s1p))
+meas tran q0_s1b find charge_s1b at=$&t_first
+meas tran q1_s1b find charge_s1b at=$&t_last
 let gap_s1b = v(xstage1.gb) - v(s1p)
 meas tran gap_avg_s1b avg gap_s1b from=$&t_first to=$&t_last
-let q_s1b = (cin * ((g1_s1b - i1_s1b) - (g0_s1b - i0_s1b)) + cf * ((g1_s1b - o1_s1b) - (g0_s1b - o0_s1b))) / cycles
+let q_s1b = (q1_s1b - q0_s1b) / cycles
 set base_s1b = "$&q_s1b"
 set gap_s1b = "$&gap_avg_s1b"
 
-meas tran g0_s2a find v(xstage2.ga) at=$&t_first
-meas tran g1_s2a find v(xstage2.ga) at=$&t_last
-meas tran i0_s2a find v(s1p) at=$&t_first
-meas tran i1_s2a find v(s1p) at=$&t_last
-meas tran o0_s2a find v(s2n) at=$&t_first
-meas tran o1_s2a find v(s2n) at=$&t_last
+let charge_s2a = cin * (v(xstage2.ga) - v(s1p)) + cf * (v(xstage2.ga) - v(s2n))
+meas tran q0_s2a find charge_s2a at=$&t_first
+meas tran q1_s2a find charge_s2a at=$&t_last
 let gap_s2a = v(xstage2.ga) - v(s2n)
 meas tran gap_avg_s2a avg gap_s2a from=$&t_first to=$&t_last
-let q_s2a = (cin * ((g1_s2a - i1_s2a) - (g0_s2a - i0_s2a)) + cf * ((g1_s2a - o1_s2a) - (g0_s2a - o0_s2a))) / cycles
+let q_s2a = (q1_s2a - q0_s2a) / cycles
 set base_s2a = "$&q_s2a"
 set gap_s2a = "$&gap_avg_s2a"
 
-meas tran g0_s2b find v(xstage2.gb) at=$&t_first
-meas tran g1_s2b find v(xstage2.gb) at=$&t_last
-meas tran i0_s2b find v(s1n) at=$&t_first
-meas tran i1_s2b find v(s1n) at=$&t_last
-meas tran o0_s2b find v(s2p) at=$&t_first
-meas tran o1_s2b find v(s2p) at=$&t_last
+let charge_s2b = cin * (v(xstage2.gb) - v(s1n)) + cf * (v(xstage2.gb) - v(s2p))
+meas tran q0_s2b find charge_s2b at=$&t_first
+meas tran q1_s2b find charge_s2b at=$&t_last
 let gap_s2b = v(xstage2.gb) - v(s2p)
 meas tran gap_avg_s2b avg gap_s2b from=$&t_first to=$&t_last
-let q_s2b = (cin * ((g1_s2b - i1_s2b) - (g0_s2b - i0_s2b)) + cf * ((g1_s2b - o1_s2b) - (g0_s2b - o0_s2b))) / cycles
+let q_s2b = (q1_s2b - q0_s2b) / cycles
 set base_s2b = "$&q_s2b"
 set gap_s2b = "$&gap_avg_s2b"
 
@@ -227,6 +219,19 @@ echo "stage1_fc = $&stage1_fc"
 echo "stage2_fc = $&stage2_fc"
 echo "stage1_mv = $&stage1_mv"
 echo "stage2_mv = $&stage2_mv"
-echo "dc_shift_mv = $&dc_shift_mv"
+
+* ------------------------------------------------------------------------------
+* Operating point route
+* ------------------------------------------------------------------------------
+* A converged operating point leaves every SC cell's C1-C2 node at 0 V, as
+* rshunt is its only DC path. After ngspice's transient fallback the node
+* starts elsewhere and the figure reads about 3 mV high at slow (design note
+* 6.21), so such a run prints no figure.
+let mid_start = abs(v(xstage2.xsca.mid)[0])
+if mid_start > 1m
+  echo "operating point from the transient fallback, no figure"
+else
+  echo "dc_shift_mv = $&dc_shift_mv"
+end
 .endc
 .end

@@ -541,6 +541,5 @@ Item                              Reason
 ECG-band noise (stretch)          about 9.4 to 10.2 uVrms against 6, set by the SC resistors' noise through Cin
 Respiration resolution (stretch)  about 0.26 to 0.28 ohm against 0.1 in the model, set by the carrier source's flicker noise and the baseband low-pass
 CPU budget                        a whole CI run took 339 CPU-minutes against the 150 of the budget
-Injection start dependence        the injection figure at slow depends on how its operating point was found
 Floating drains at start-up       while the supply ramps, drains with no DC path rise above the supply in the kit's quasi-static model; the first stage's are not examined
 ================================  ===============================================================

@@ -791,8 +791,8 @@ named, unless a note says otherwise.
    Where the schematic settles depends on the start: at slow it settles
    near 7.0 mV after an operating point that ngspice found only by its
    transient fallback, and near 4 mV after a converged one, in which the
-   cells' isolated C1-C2 nodes start at 0 V instead of 0.35 V. Those nodes
-   see only MIM capacitors, so the cause is not found.
+   cells' isolated C1-C2 nodes start at 0 V instead of 0.35 V. Note 6.21
+   gives the cause and the bench's later window.
 
 6.13 CPU budget
    The whole CI run must fit in 150 CPU-minutes. Five attempts were
@@ -1087,6 +1087,99 @@ named, unless a note says otherwise.
    not examined. The bench's ideal 200 nA reference also holds IBIAS at
    0.63 V from the first instant, above the supply until the supply
    passes that value.
+
+6.21 Start of the injection bench
+   Each SC cell has one node that no switch reaches, the node between C1
+   and C2. PH2 connects n1 and n4 to A and B and shorts p, q3 and q4, PH1
+   connects n1 to p and n4 to q3 and q4, and SETTLE acts only on ga, gb
+   and the sense node. The C1-C2 node joins the two MIM plates and, on
+   the extracted stage, 1.1 fF of wiring to VSS and 1.5 fF to n1 and n4.
+   It carries no diffusion or gate, so in the chip it keeps whatever
+   charge fabrication and power-up left on it, and only the MIM
+   dielectric's leakage changes that charge. No other node of stages 1
+   and 2 lacks a DC path. The nodes p, q3 and q4 float in PH2, but they
+   carry switch junctions and rejoin n1 and n4 in every PH1.
+
+   The charge on the C1-C2 node moves no charge per cycle, because the
+   node joins only linear capacitors. It adds the same term to the charge
+   on the far plates of C1 and C2 in every phase, and the term drops out
+   of every transfer. The runs agree. An .ic on that node makes ngspice's
+   operating point fail in this bench, so the runs that differ only in the
+   node's start all take the transient fallback. The table gives the
+   figure of each run's last two cycles (28.25 to 30.25 ms on the
+   schematic, 20.25 to 22.25 ms on the extracted stage), at slow and 70 C.
+
+   ===========  ==================================  =========  ========
+   Stage 1      Start                               Route      Figure
+   ===========  ==================================  =========  ========
+   schematic    bench, C1-C2 nodes at 0 V           converged  3.82 mV
+   schematic    bench, rshunt 1e15 ohm              converged  6.53 mV
+   schematic    .ic 0 V on the C1-C2 nodes          fallback   6.87 mV
+   schematic    .ic 0.35 V on the C1-C2 nodes       fallback   6.88 mV
+   schematic    .ic 0.8 V on the C1-C2 nodes        fallback   6.89 mV
+   extracted    bench, C1-C2 nodes at 0 V           converged  3.26 mV
+   extracted    .ic 0 V on the C1-C2 nodes          fallback   6.36 mV
+   extracted    .ic 0.35 V on the C1-C2 nodes       fallback   6.37 mV
+   ===========  ==================================  =========  ========
+
+   The node's start moves the figure by about 0.01 mV for 0.35 V, and the
+   operating point's route moves it by about 3 mV. The SC cell alone, with
+   A and B held at 0.80 and 0.79 V, drew 69.03 and 69.00 aC from A in its
+   20th cycle with the node started at 0 and at 0.35 V. A run after the
+   fallback reads close to a converged run with rshunt 1e15 ohm, which
+   fits a conductance near 1e-15 S that the fallback leaves from every
+   node to ground for the rest of the run. The 7.0 and 4 mV of note 6.12
+   were the two routes. The bench's own operating point converges at slow
+   on both stages and at fast on the extracted stage, but at fast on the
+   schematic it comes only from the fallback, so the schematic figure of
+   10.18 mV at fast in note 6.12 came that way. The bench now prints no
+   figure unless stage 2's C1-C2 node starts at 0 V, where a converged
+   operating point always leaves it. A run at slow with the fallback forced
+   by an .ic, and the schematic run at fast, gave no figure and failed
+   their row.
+
+   The figure also needs cycles to settle. With both phases high at the
+   operating point, p, q3 and q4 start at A, about 70 mV below their
+   settled level at slow on the schematic, and keep about 0.66 of that
+   distance each cycle. In the chip the phases run through reset and the
+   8 cycles of SETTLE, so at least 11 cycles pass before SETTLE falls and
+   these nodes are settled. The bench now measures 2 cycles after 12
+   (12.25 to 14.25 ms).
+
+   The bench's measure itself was coarse. ngspice's meas keeps 7 digits,
+   so each node voltage near 1 V read to 1 uV, which is 9 aC on Cin, and
+   the charge per cycle is a difference of such readings. On one run's
+   saved waveforms at fast, the readings rounded to 7 digits give exactly
+   the bench's charges, and the stage-2 figure read -1.15 mV against
+   -0.53 mV from the full waveforms. The old bench's figures at fast for
+   the windows 12, 16 and 20 cycles after SETTLE were -1.15, -1.24 and
+   +0.19 mV. The bench now measures each node's charge, Cin times its
+   voltage across Cin plus Cf times its voltage across Cf, as one vector,
+   which reads to about 0.01 mV of the figure.
+
+   The table gives the figure of each two-cycle window at 70 C, read from
+   the full waveforms of the long converged runs, and from the bench at
+   the new window. Stage 2 on the extracted runs still falls about
+   0.01 mV a cycle at 22 ms, so their settled figures are extrapolated.
+
+   ==============  ==============  ==============  ==============
+   Window          schematic slow  extracted slow  extracted fast
+   ==============  ==============  ==============  ==============
+   4.25-6.25 ms    7.53 mV         7.44 mV         2.32 mV
+   8.25-10.25 ms   4.53 mV         4.12 mV         0.85 mV
+   12.25-14.25 ms  3.95 mV         3.46 mV         0.53 mV
+   settled         3.82 mV         3.24 mV         0.36 mV
+   ==============  ==============  ==============  ==============
+
+   The new window stands 0.14, 0.23 and 0.17 mV above the settled figure,
+   and the bench's figures at the new window equal the full-waveform
+   readings of the same window within 0.005 mV. At fast the figure is now
+   so far below its limit that signoff took it for a unit error, so the
+   bench's entry in the DEVLA configuration declares dc_shift_mv as
+   printed in mV. With two runs at
+   a time on this machine the extracted run now takes 7.6 CPU-minutes at
+   slow and 8.0 at fast, against 3.0 at slow for the old window, and the
+   schematic run at slow 1.4 against 0.6. No circuit change is needed.
 
 7. Whole chain
 --------------
