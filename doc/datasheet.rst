@@ -125,10 +125,10 @@ that the row does not state.
    * - resp_gain
      - 34 to 40
      - dB
-     - 36.86
+     - 36.85
      - 37.24
      - 37.49
-     - 36.86
+     - 36.85
      - 37.49
      - schematic
    * - highpass_corner
@@ -144,9 +144,9 @@ that the row does not state.
      - at most 60
      - nV/rtHz
      - 50.9
-     - 49.57
-     - 49.04
-     - 49.04
+     - 49.58
+     - 49.09
+     - 49.09
      - 50.9
      - schematic
    * - carrier_imbalance
@@ -161,11 +161,11 @@ that the row does not state.
    * - input_dc_shift
      - at most 20
      - mV
-     - 7.439 (temp=70)
+     - 3.463 (temp=70)
      - n/a
-     - 2.606 (temp=70)
-     - 2.606
-     - 7.439
+     - 0.5332 (temp=70)
+     - 0.5332
+     - 3.463
      - schematic
    * - testmode_amplitude
      - -15 to 15
@@ -188,20 +188,20 @@ that the row does not state.
    * - function_ecg_with_carrier
      - 39 to 41
      - dB
-     - 39.57
-     - 39.63
-     - 39.67
-     - 39.57
-     - 39.67
+     - 39.65
+     - 39.74
+     - 39.75
+     - 39.65
+     - 39.75
      - schematic
    * - function_largest_ecg
      - 34 to 40
      - dB
      - n/a
-     - 37.25 (ecg_mv=4)
+     - 37.24 (ecg_mv=4)
      - n/a
-     - 37.25
-     - 37.25
+     - 37.24
+     - 37.24
      - schematic
    * - stability_signal
      - at least 45
@@ -224,20 +224,20 @@ that the row does not state.
    * - startup
      - at most 100
      - ms
-     - 11.75
-     - 11.68
-     - 11.59
-     - 11.59
-     - 11.75
+     - 11.72
+     - 11.65
+     - 11.57
+     - 11.57
+     - 11.72
      - schematic
    * - model_agreement
      - -1 to 1
      - dB
-     - 0.2504
-     - 0.1668
-     - 0.03471
-     - 0.03471
-     - 0.2504
+     - 0.3084
+     - 0.1598
+     - 0.05271
+     - 0.05271
+     - 0.3084
      - model
    * - logic_bench
      - at most 0
@@ -279,10 +279,10 @@ that the row does not state.
      - at most 6
      - uVrms
      - 9.395
-     - 9.838
-     - 10.19
+     - 9.84
+     - 10.13
      - 9.395
-     - 10.19
+     - 10.13
      - schematic
    * - ecg_cmrr (stretch)
      - at least 70
@@ -296,20 +296,20 @@ that the row does not state.
    * - resp_resolution (stretch)
      - at most 0.1
      - ohm
-     - 0.2828
+     - 0.2823
      - 0.2696
-     - 0.2586
-     - 0.2586
-     - 0.2828
+     - 0.2585
+     - 0.2585
+     - 0.2823
      - model
    * - carrier_crosstalk (stretch)
      - none
      - dB
-     - -18.31
-     - -17.56
+     - -21.3
      - -17.6
-     - -18.31
-     - -17.56
+     - -17.31
+     - -21.3
+     - -17.31
      - model
    * - stage2_loaded_gain
      - 19.5 to 20.5
@@ -325,14 +325,14 @@ that the row does not state.
      - dB
      - 39.95
      - 39.95
-     - 39.94
-     - 39.94
+     - 39.95
+     - 39.95
      - 39.95
      - model
 
 .. end of results
 
-The run is the CI run of ``.ci/run`` in a fresh clone of commit d8b49bb
+The run is the CI run of ``.ci/run`` in a fresh clone of commit cd0d7c8
 with an empty HOME, whose sign-off of both configurations read SIGNOFF PASS.
 The table was written by tools/results_table.py from that run's
 values.csv.
@@ -457,18 +457,18 @@ stage and schematic elsewhere).
 ======================================  ========  ========  ========  ===========
 Figure                                  slow      tt        fast      Source
 ======================================  ========  ========  ========  ===========
-Preamplifier gain, dB                   39.95     39.95     39.94     model fit
-Stage-1 bandwidth, kHz                  64.3      63.3      56.6      model fit
-Stage-2 bandwidth, kHz                  34.4      40.2      47.4      model fit
-Square-carrier conversion               0.730     0.754     0.765     model
+Preamplifier gain, dB                   39.95     39.95     39.95     model fit
+Stage-1 bandwidth, kHz                  67.2      63.0      57.5      model fit
+Stage-2 bandwidth, kHz                  34.9      40.1      46.9      model fit
+Square-carrier conversion               0.737     0.753     0.766     model
 Full-code carrier, uA                   1.499     1.505     1.504     model fit
-Respiration gain, dB                    37.22     37.49     37.60     model
+Respiration gain, dB                    37.28     37.48     37.62     model
 Respiration gain, dB                    36.97     37.32     37.56     transistors
-Model less transistors, dB              +0.25     +0.17     +0.03     model_agreement
+Model less transistors, dB              +0.31     +0.16     +0.05     model_agreement
 Carrier amplitude noise, ppm            66.6      63.6      59.8      model fit
-ECG to respiration, uV                  70.8      48.9      52.8      model
-Resolution, ohm                         0.283     0.270     0.259     model
-Crosstalk, dB                           -18.3     -17.6     -17.6     model
+ECG to respiration, uV                  70.7      48.9      52.7      model
+Resolution, ohm                         0.282     0.270     0.259     model
+Crosstalk, dB                           -21.3     -17.6     -17.3     model
 ======================================  ========  ========  ========  ===========
 
 Resolution is the peak-to-peak breathing change whose size at the I output
@@ -483,7 +483,7 @@ peak ECG there. The ECG-to-respiration term is the I output's shift for a
 The budget of a 0.1 ohm change is set by the carrier source's
 low-frequency amplitude noise, which takes 83 to 85 % of the noise power
 at the three corners (model bench, largest_share_pct), so the stretch row
-on resolution is unmet (DEVLA design notes, notes 1.9 and 10.2).
+on resolution is unmet (DEVLA design notes, notes 1.9, 10.2 and 10.5).
 Long records that the sign-off run cannot afford run with
 ``make model_sweeps``: at every code a 4 mV ECG moves the respiration gain
 by at most 0.0004 dB in the model, and a phase shift of the body's
@@ -540,6 +540,6 @@ Item                              Reason
 ================================  ===============================================================
 ECG-band noise (stretch)          about 9.4 to 10.2 uVrms against 6, set by the SC resistors' noise through Cin
 Respiration resolution (stretch)  about 0.26 to 0.28 ohm against 0.1 in the model, set by the carrier source's flicker noise and the baseband low-pass
-CPU budget                        a whole CI run took 339 CPU-minutes against the 150 of the budget
+CPU budget                        a whole CI run took 390 CPU-minutes against the 150 of the budget
 Floating drains at start-up       while the supply ramps, drains with no DC path rise above the supply in the kit's quasi-static model; the first stage's are not examined
 ================================  ===============================================================

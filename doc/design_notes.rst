@@ -795,7 +795,7 @@ named, unless a note says otherwise.
    gives the cause and the bench's later window.
 
 6.13 CPU budget
-   The whole CI run must fit in 150 CPU-minutes. Five attempts were
+   The whole CI run must fit in 150 CPU-minutes. Six attempts were
    made, and the run is still over.
 
    1. A charge tolerance of 1 pC cut the whole-chain time points by three
@@ -819,6 +819,17 @@ named, unless a note says otherwise.
       3757 s on 8 cores and 339 CPU-minutes, against 7327 s and 456 for
       the CI run of 5d91ecc; two tolerance-check chain runs (note 7.5)
       shared the machine during both.
+   6. The chain's ECG fit after a 2 ms average from 16 ms, which let the
+      chain run end at 27 ms instead of 32.5 ms (note 6.18), and a start-up
+      run of 24 ms instead of 32 ms (note 7.6). In the CI run of cd0d7c8,
+      alone on the machine, the chain runs took 32.3 to 36.1 minutes and
+      the startup runs 14.2 to 15.7, against 41.5 to 44.6 and 19.3 to 21.0
+      in the CI run of d8b49bb. The testmode runs, whose deck did not
+      change, took 21.1 to 22.2 minutes against 20.7 to 21.2, so the
+      machine ran each run more slowly than in the earlier run, and against
+      testmode the chain fell by about 24 % and the start-up by about 28 %.
+      The injection bench's later window (note 6.21) doubled its two runs.
+      The whole run took 3929 s and 390 CPU-minutes.
 
    The cost is set by the carrier edges. With the carrier on, each of the
    38 edges a millisecond takes about 100 time points while the stages
@@ -979,6 +990,9 @@ named, unless a note says otherwise.
    37.2453 dB to 32.5 ms. signoff sim of the shorter chain bench at tt
    read 37.2386 dB (its input baseline is now averaged over 17 to 27 ms
    as well) and 39.7449 dB, with 0.05 uV between the step's two halves.
+   The CI run of cd0d7c8 read 37.2386, 36.8523 and 37.4909 dB of
+   respiration gain at tt, slow and fast (37.2393 dB with the 4 mV ECG),
+   and 39.7449, 39.6548 and 39.7524 dB of ECG gain (39.7241 dB).
 
 6.19 Floating drains on the carrier's NMOS gate line
    The movement of NREFT in note 6.17 is not an oscillation of the
@@ -1599,8 +1613,8 @@ the table below through tools/crossings_table.py. The target is not part of
    from 0.05 to 2 Hz, 4 mV ECG present). The gap to the 0.44 ohm sum is
    likely the single 1/f-dominated noise record, and other seeds were not
    run. The resp_resolution stretch row is unmet, and the carrier source
-   is the largest term at every corner (91 to 92 % of the power). No
-   circuit change was tried.
+   is the largest term at every corner (91 to 92 % of the power). The
+   change of note 1.9 came later.
 
 10.3 ECG leak and crosstalk
    A stand-in for stage 2's output drives the I demodulator and baseband
@@ -1626,6 +1640,33 @@ the table below through tools/crossings_table.py. The target is not part of
    the I output falls to 0.56 of its value at 30 degrees and 0.12 at
    60 degrees (tt). The Q output reads 0.33 of the I output at zero phase
    because of the stage lag, and its transistor value was not measured.
+
+10.5 Stretch rows left unmet
+   Two circuit changes were made against resp_resolution. The baseband
+   low-pass lost its 1:8 attenuators and took a 32 um2 pair and loads,
+   which cut its noise from 211 to 13.4 uV from 0.05 to 2 Hz (note 5.4),
+   and the carrier's bias and receiver units were lengthened, which took
+   the resolution from 0.36 to 0.27 ohm at tt (note 1.9). The model then
+   gives the baseband low-pass 0.10 ohm, the preamplifier 0.054 ohm and a
+   4 mV ECG's leak 0.033 ohm, so those three alone come to about 0.12 ohm
+   before the carrier source's 0.29 ohm is counted. Reaching 0.1 ohm needs
+   the carrier's amplitude noise cut by about three and the baseband's by
+   more than two at once. No third attempt was made, and the row stays
+   printed as unmet, with 0.259 ohm at fast as its best figure.
+
+   No circuit change was made against ecg_band_noise. The noise bench
+   splits the band's noise into the stages' own noise from .noise and the
+   SC resistors' noise, which it adds from each cell's measured Req. At tt
+   these read 5.80 and 7.95 uVrms, 9.84 uVrms in all (CI run of cd0d7c8,
+   extracted first stage). The SC term is the
+   noise current of Req (226 Gohm) integrated through Cin (10 pF) from
+   0.5 Hz, so its power scales as 1/(Req Cin^2). The stages' own 5.80 uV
+   leaves about 1.5 uV for the SC resistors under 6 uV, a power 27 times
+   smaller. With the high-pass corner held (Req Cf constant, Cin ten Cf),
+   that needs Cin and Cf 27 times larger, about 270 pF of MIM a side, and
+   a lower corner gains at most the ratio of the corners. The row stays
+   printed as unmet, with 9.40 uVrms at slow as its best figure.
+
 
 11. Planted faults and datasheet curves
 ---------------------------------------
@@ -1735,4 +1776,7 @@ the table below through tools/crossings_table.py. The target is not part of
    same paths, and its log at fast shows no fallback. The model bench
    (signoff sim, schematic with the extracted first stage) reads
    model_agreement 0.160 and 0.053 dB at tt and fast, against 0.167 and
-   0.035 dB.
+   0.035 dB. In the CI run of cd0d7c8 it read 0.308 dB at slow, against
+   0.250 dB, where the fitted stage-1 bandwidth moved from 64.3 to
+   67.2 kHz, and the model's crosstalk at slow moved from -18.3 to
+   -21.3 dB, once the sense nodes sat at the output common mode.

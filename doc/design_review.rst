@@ -225,13 +225,14 @@ the bench or run that now covers each one.
        tolerance was loosened to 1 pC, and the slow runs stopped.
      - blocks landing on 2 cores
      - Single-device carrier mirrors, a 100 Hz baseband corner, a 16-cycle
-       SHUNT period, shorter windows, and carrier phases that start one PH1
-       cycle before the code in the chain and testmode decks. The whole-chain
-       decks run at ngspice's default tolerances, with no loosened charge
-       tolerance. The CPU time is recorded in the README from the CI run,
-       and the run is still over the budget.
-     - CI run; the check against reltol 1e-6 is not complete (design notes,
-       note 7.5)
+       SHUNT period, shorter windows, carrier phases that start one PH1
+       cycle before the code in the chain and testmode decks, KLU, and a
+       chain run that ends at 27 ms with its ECG fit after a 2 ms average.
+       The whole-chain decks run at ngspice's default tolerances, with no
+       loosened charge tolerance. The CPU time is recorded in the README
+       from the CI run, and the run is still over the budget.
+     - CI run; the chain and testmode runs at reltol 1e-6 at tt and slow
+       (design notes, notes 6.18 and 7.5)
    * - 14
      - Benches typed figures from elsewhere (test-network resistor sizes,
        the SC charge per volt of a 3.5 um unit).

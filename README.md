@@ -40,7 +40,7 @@ enters every bench as its extracted netlist.
 
 The table below gives each row of the specification with its figure at each
 corner from the CI run of `.ci/run` (which runs `signoff run
-signoff/devla.toml`) in a fresh clone of commit d8b49bb with an empty HOME,
+signoff/devla.toml`) in a fresh clone of commit cd0d7c8 with an empty HOME,
 whose sign-off of both configurations read SIGNOFF PASS. It was written by
 `tools/results_table.py` from that run's `spec/values.csv`. Every bench that
 holds the first stage runs on its netlist extracted from the drawn layout,
@@ -56,29 +56,29 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 | Row | Figure (bench.name) | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
 | ecg_gain | ecg.gain_db | 39 to 41 | dB | 39.85 | 39.82 | 39.85 | schematic |
-| resp_gain | chain.resp_gain_db | 34 to 40 | dB | 37.24 | 36.86 | 37.49 | schematic |
+| resp_gain | chain.resp_gain_db | 34 to 40 | dB | 37.24 | 36.85 | 37.49 | schematic |
 | highpass_corner | highpass.corner_hz | at most 1 | Hz | 0.8495 | 0.8453 | 0.8311 | schematic |
-| input_noise_9k5 | noise.density_9k5_nv | at most 60 | nV/rtHz | 49.57 | 50.9 | 49.04 | schematic |
+| input_noise_9k5 | noise.density_9k5_nv | at most 60 | nV/rtHz | 49.58 | 50.9 | 49.09 | schematic |
 | carrier_imbalance | carrier.imbalance_na | -50 to 50 | nA | -22.69 to 30.92 (3sigma of 30 samples) | n/a | n/a | schematic |
-| input_dc_shift | injection.dc_shift_mv | at most 20 | mV | n/a | 7.439 (temp=70) | 2.606 (temp=70) | schematic |
+| input_dc_shift | injection.dc_shift_mv | at most 20 | mV | n/a | 3.463 (temp=70) | 0.5332 (temp=70) | schematic |
 | testmode_amplitude | testmode.amplitude_error_pct | -15 to 15 | % | 1.47 | -5.604 | 6.037 | schematic |
 | supply_current | chain.supply_ua | at most 30 | uA | 24.68 | n/a | n/a | schematic |
-| function_ecg_with_carrier | chain.ecg_gain_db | 39 to 41 | dB | 39.63 | 39.57 | 39.67 | schematic |
-| function_largest_ecg | chain.resp_gain_db | 34 to 40 | dB | 37.25 (ecg_mv=4) | n/a | n/a | schematic |
+| function_ecg_with_carrier | chain.ecg_gain_db | 39 to 41 | dB | 39.74 | 39.65 | 39.75 | schematic |
+| function_largest_ecg | chain.resp_gain_db | 34 to 40 | dB | 37.24 (ecg_mv=4) | n/a | n/a | schematic |
 | stability_signal | loops.signal_pm_deg | at least 45 | deg | 77.42 | 77.33 | 77.93 | schematic |
 | stability_common_mode | loops.common_mode_pm_deg | at least 45 | deg | 60.66 | 62.61 | 58.61 | schematic |
-| startup | startup.settle_ms | at most 100 | ms | 11.68 | 11.75 | 11.59 | schematic |
-| model_agreement | model.resp_gain_error_db | -1 to 1 | dB | 0.1668 | 0.2504 | 0.03471 | schematic |
+| startup | startup.settle_ms | at most 100 | ms | 11.65 | 11.72 | 11.57 | schematic |
+| model_agreement | model.resp_gain_error_db | -1 to 1 | dB | 0.1598 | 0.3084 | 0.05271 | schematic |
 | logic_bench | logic.failures | at most 0 |  | 0 | n/a | n/a | configured |
 | logic_reset | logic.unknown_outputs | at most 0 |  | 0 | n/a | n/a | configured |
 | logic_slack | flow.worst_slack_ns | at least 0 | ns | 0.2134 | n/a | n/a | configured |
 | logic_routing | flow.violations | at most 0 |  | 0 | n/a | n/a | configured |
-| ecg_band_noise (stretch) | noise.ecg_band_uv | at most 6 | uVrms | 9.838 | 9.395 | 10.19 | schematic |
+| ecg_band_noise (stretch) | noise.ecg_band_uv | at most 6 | uVrms | 9.84 | 9.395 | 10.13 | schematic |
 | ecg_cmrr (stretch) | cmrr.cmrr_50hz_db | at least 70 | dB | 73.32 to 94.9 (30 samples) | n/a | n/a | schematic |
-| resp_resolution (stretch) | model.resolution_ohm | at most 0.1 | ohm | 0.2696 | 0.2828 | 0.2586 | schematic |
-| carrier_crosstalk (stretch) | model.crosstalk_db | none | dB | -17.56 | -18.31 | -17.6 | schematic |
+| resp_resolution (stretch) | model.resolution_ohm | at most 0.1 | ohm | 0.2696 | 0.2823 | 0.2585 | schematic |
+| carrier_crosstalk (stretch) | model.crosstalk_db | none | dB | -17.6 | -21.3 | -17.31 | schematic |
 | stage2_loaded_gain | stage2_loaded.gain_db | 19.5 to 20.5 | dB | 19.98 | 19.98 | 19.93 | schematic |
-| model_preamp_gain | model_fit.preamp_gain_db | 39 to 41 | dB | 39.95 | 39.95 | 39.94 | schematic |
+| model_preamp_gain | model_fit.preamp_gain_db | 39 to 41 | dB | 39.95 | 39.95 | 39.95 | schematic |
 
 <!-- end of results -->
 
@@ -124,39 +124,48 @@ design notes:
 | `make datasheet_plots` | the datasheet's curves from fresh bench runs |
 | `make area` | the drawn stage's area and the estimate for every other block |
 
-The CI run of section 2 took 3757 s of wall time on 8 cores and
-339 CPU-minutes (337.4 user and 1.7 system, for `.ci/run` and its children
-as `times` printed it), against a budget of 150 CPU-minutes for the whole run. Two
-tolerance-check chain runs outside CI (design notes, note 7.5) shared the
-machine throughout. Each ngspice run is one thread, but the run had more
-long runs than cores at times, so a run's wall time can exceed its CPU time.
-The table gives the wall time of each run longer than 5 minutes, from the
-run folders by `tools/run_times.py`. The 87 runs of its spec check took
-393.3 run-minutes of wall time, the planted faults' runs not counted.
+The CI run of section 2 took 3929 s of wall time on 8 cores and
+390 CPU-minutes (387.6 user and 2.0 system, for `.ci/run` and its children
+as `times` printed it), against a budget of 150 CPU-minutes for the whole run.
+Each ngspice run is one thread, and no other simulation ran on the machine. The
+table gives the wall time of each run longer than 2 minutes, from the run
+folders by `tools/run_times.py`. The 87 runs of its spec check took
+350.7 run-minutes of wall time, the planted faults' runs not counted.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| chain | fast | 44.4 |
-| chain | slow | 41.5 |
-| chain | tt | 44.6 |
-| chain | tt_ecg_mv_4 | 41.6 |
-| ecg | fast | 7.6 |
-| ecg | slow | 6.9 |
-| ecg | tt | 7.7 |
-| highpass | fast | 5.2 |
-| startup | fast | 21.0 |
-| startup | slow | 20.2 |
-| startup | tt | 19.3 |
+| chain | fast | 34.3 |
+| chain | slow | 33.0 |
+| chain | tt | 32.3 |
+| chain | tt_ecg_mv_4 | 36.1 |
+| cmrr | tt_sample_23 | 2.0 |
+| ecg | fast | 6.0 |
+| ecg | slow | 5.9 |
+| ecg | tt | 5.6 |
+| highpass | fast | 3.8 |
+| highpass | slow | 4.6 |
+| highpass | tt | 4.2 |
+| injection | fast_temp_70 | 8.1 |
+| injection | slow_temp_70 | 8.5 |
+| startup | fast | 15.7 |
+| startup | slow | 14.2 |
+| startup | tt | 14.7 |
 | testmode | fast | 21.1 |
-| testmode | slow | 21.2 |
-| testmode | tt | 20.7 |
+| testmode | slow | 22.2 |
+| testmode | tt | 21.9 |
 
 KLU in place of Sparse 1.3 (design notes, note 6.16) halved the
-whole-chain runs, and a 10 us supply ramp took the startup run at fast
-from 71 to 21 minutes (note 6.17). The whole-chain benches still carry most
-of the time, because each carrier edge costs about 100 time points while the
-stages slew (notes 6.7 and 6.13), so the budget is still missed, and on a
-2-core machine the run would need at least 170 minutes.
+whole-chain runs, a 10 us supply ramp took the startup run at fast from 71
+to about 21 minutes (note 6.17), and the chain and startup runs now end at
+27 and 24 ms (notes 6.18 and 7.6). The testmode runs, whose deck did not
+change, took 21.1 to 22.2 minutes against 20.7 to 21.2 in the CI run of
+d8b49bb, which shared the machine with two other runs, so this machine ran
+each run more slowly than then. Against testmode the chain runs fell by
+about 24 % and the startup runs by about 28 %, while the injection runs
+doubled with their later window (note 6.21). The whole-chain benches still
+carry most of the time, because each carrier edge costs about 100 time
+points while the stages slew (notes 6.7 and 6.13), so the budget is still
+missed, and on a 2-core machine the run would need at least 195 minutes.
 
 The drawn first stage measures 200,490 um2 (`signoff run
 signoff/preamp_stage1.toml`, area of the top cell).
