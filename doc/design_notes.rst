@@ -829,7 +829,9 @@ named, unless a note says otherwise.
       machine ran each run more slowly than in the earlier run, and against
       testmode the chain fell by about 24 % and the start-up by about 28 %.
       The injection bench's later window (note 6.21) doubled its two runs.
-      The whole run took 3929 s and 390 CPU-minutes.
+      The whole run took 3929 s and 390 CPU-minutes. A repeat on commit
+      385a2fa, whose changes are only documents, read the same figures in
+      4547 s and 469 CPU-minutes, with testmode at 28.6 to 29.7 minutes.
 
    The cost is set by the carrier edges. With the carrier on, each of the
    38 edges a millisecond takes about 100 time points while the stages

@@ -166,6 +166,11 @@ doubled with their later window (note 6.21). The whole-chain benches still
 carry most of the time, because each carrier edge costs about 100 time
 points while the stages slew (notes 6.7 and 6.13), so the budget is still
 missed, and on a 2-core machine the run would need at least 195 minutes.
+A second CI run, of commit 385a2fa, which changes only documents, read the
+same values.csv and SIGNOFF PASS for both configurations, but took 4547 s
+and 469 CPU-minutes, with the testmode runs at 28.6 to 29.7 minutes and the
+chain runs at 39.9 to 43.3, so this machine's speed varies by about a third
+between runs.
 
 The drawn first stage measures 200,490 um2 (`signoff run
 signoff/preamp_stage1.toml`, area of the top cell).
