@@ -15,3 +15,11 @@ gsense  0       hold    b       a       1n
 chold   hold    0       1m
 gdrive  b       a       hold    0       1n
 .ends dc_path
+
+* Both paths of one held preamplifier stage
+.subckt held_stage_dc_paths ga gb cms outp outn
+xinputa   ga    outn  dc_path
+xinputb   gb    outp  dc_path
+xsensep   cms   outp  dc_path
+xsensen   cms   outn  dc_path
+.ends held_stage_dc_paths

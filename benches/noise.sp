@@ -92,14 +92,8 @@ xwbbq   qoutp qoutn 0 baseband_lpf_wires
 * DC paths of the held SC resistors and sense pseudo-resistors
 .include $ROOT/benches/dc_path.spice
 
-xdc1a   xstage1.ga   s1n  dc_path
-xdc1b   xstage1.gb   s1p  dc_path
-xdc1p   xstage1.cms  s1p  dc_path
-xdc1n   xstage1.cms  s1n  dc_path
-xdc2a   xstage2.ga   s2n  dc_path
-xdc2b   xstage2.gb   s2p  dc_path
-xdc2p   xstage2.cms  s2p  dc_path
-xdc2n   xstage2.cms  s2n  dc_path
+xdcs1   xstage1.ga xstage1.gb xstage1.cms s1p s1n held_stage_dc_paths
+xdcs2   xstage2.ga xstage2.gb xstage2.cms s2p s2n held_stage_dc_paths
 
 * ------------------------------------------------------------------------------
 * Spare SC resistors for Req

@@ -45,14 +45,8 @@ xload   s1p s1n s2p s2n vcm ph1 ph2 settle iref2 vdd 0 preamp_stage2
 * DC paths of the held stages
 * ------------------------------------------------------------------------------
 .include $ROOT/benches/dc_path.spice
-xdc1a   xdut.ga     s1n     dc_path
-xdc1b   xdut.gb     s1p     dc_path
-xdc1p   xdut.cms    s1p     dc_path
-xdc1n   xdut.cms    s1n     dc_path
-xdc2a   xload.ga    s2n     dc_path
-xdc2b   xload.gb    s2p     dc_path
-xdc2p   xload.cms   s2p     dc_path
-xdc2n   xload.cms   s2n     dc_path
+xdcs1   xdut.ga xdut.gb xdut.cms s1p s1n held_stage_dc_paths
+xdcs2   xload.ga xload.gb xload.cms s2p s2n held_stage_dc_paths
 
 .control
 set num_threads=1
