@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CHAIN   := build/signoff/devla.sim.chain/spec/chain/tt
 
-.PHONY: all layout layout_plot check chain blocks crossings crossing_runs cmfb_mismatch pytest sizing area \
+.PHONY: all layout layout_plot check chain blocks crossings crossing_runs loops_mismatch pytest sizing area \
         model_sweeps datasheet_plots clean
 
 # ------------------------------------------------------------------------------
@@ -97,15 +97,16 @@ $(CROSS_OUT)/%.txt: $(LAYOUT) build/rtl/sequencer.vvp crossing_runs
 	cat $@.part; mv $@.part $@
 
 # ------------------------------------------------------------------------------
-# Common-mode loops at full-code swing under 30 mismatch samples, at typical
+# Every loop under 30 mismatch samples, at typical
 # ------------------------------------------------------------------------------
-CMFB := build/signoff/cmfb_mismatch
+LOOPS_MISMATCH := build/signoff/loops_mismatch
 JOBS ?= 2
 
-cmfb_mismatch: all layout
-	$(SIGNOFF) sim signoff/devla.toml cmfb_mismatch --corner tt --samples 30 -j $(JOBS) --out $(CMFB)
-	$(PYTHON) tools/sample_stats.py $(CMFB)/spec/cmfb_mismatch --samples 30 \
-	    common_mode_pm_deg stage1_cm_pm_deg stage2_cm_pm_deg
+loops_mismatch: all layout
+	$(SIGNOFF) sim signoff/devla.toml loops --corner tt --samples 30 -j $(JOBS) --out $(LOOPS_MISMATCH)
+	$(PYTHON) tools/sample_stats.py $(LOOPS_MISMATCH)/spec/loops --samples 30 \
+	    signal_pm_deg common_mode_pm_deg stage1_dm_least_deg stage1_cm_least_deg \
+	    stage2_dm_least_deg stage2_cm_least_deg stage2_swing_dm_least_deg stage2_swing_cm_least_deg
 
 # ------------------------------------------------------------------------------
 # Sizing tables

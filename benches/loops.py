@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from model import fit  # noqa: E402
 from model.fit import ERRORS, FitError, read_table  # noqa: E402
 from tools import loop_gain  # noqa: E402
 
@@ -146,6 +147,12 @@ def control(state):
                 columns = " ".join(f"real({v}) imag({v})" for v in vectors)
                 lines += [f"wrdata loops_{name}_{mode}_{kind}.txt {columns}",
                           f"alter {source}p[acmag] = 0", f"alter {source}n[acmag] = 0", "destroy all"]
+    if state == "plain":
+        # closed-loop responses of both stages to the ECG source
+        nodes = ["ra", "la", "xcore.s1p", "xcore.s1n", "xcore.s2p", "xcore.s2n"]
+        columns = " ".join(f"real(v({node})) imag(v({node}))" for node in nodes)
+        lines += ["alter vecg acmag = 1", f"ac {SWEEP}", f"wrdata loops_closed.txt {columns}",
+                  "alter vecg acmag = 0"]
     lines += [".endc", ".end"]
     return "\n".join(line for line in lines if line) + "\n"
 
@@ -156,7 +163,7 @@ def control(state):
 def loop_of(folder, name, mode):
     """Return ratio of one loop, differential or common mode, from its two runs."""
     combine = loop_gain.differential if mode == "dm" else loop_gain.common_mode
-    injected = 2.0 if mode == "dm" else 2.0
+    injected = 2.0
     frequency, v_run = read_table(folder / f"loops_{name}_{mode}_v.txt", 4)
     frequency_i, i_run = read_table(folder / f"loops_{name}_{mode}_i.txt", 4)
     if frequency.shape != frequency_i.shape or np.any(frequency != frequency_i):
@@ -166,6 +173,13 @@ def loop_of(folder, name, mode):
     tv = loop_gain.voltage_ratio(v_device, injected)
     ti = loop_gain.current_ratio(i_device, injected)
     return frequency, loop_gain.return_ratio(tv, ti)
+
+
+def stage_bandwidths(folder):
+    """-3 dB bandwidths of each stage's closed-loop gain, from 1 kHz."""
+    frequency, columns = read_table(folder / "loops_closed.txt", 12)
+    ra, la, s1p, s1n, s2p, s2n = fit.complex_columns(columns).T
+    return fit.corner(frequency, (s1p - s1n) / (ra - la), 1e3), fit.corner(frequency, (s2p - s2n) / (s1p - s1n), 1e3)
 
 
 def show(name, value):
@@ -206,6 +220,9 @@ def main():
             show(f"{name}_{mode}_pm_deg", margin)
             show(f"{name}_{mode}_least_deg", least)
             worst[mode].append(least)
+    stage1_hz, stage2_hz = stage_bandwidths(folder)
+    show("stage1_bw_hz", stage1_hz)
+    show("stage2_bw_hz", stage2_hz)
     show("signal_pm_deg", min(worst["dm"]))
     show("common_mode_pm_deg", min(worst["cm"]))
 

@@ -512,17 +512,17 @@ bias            1      3,003             21,702          estimate
 carrier_source  1      6,580             47,556          estimate
 test_network    1      1,739             12,572          estimate
 preamp_stage1   1      27,740            200,489         layout
-preamp_stage2   1      21,181            153,084         estimate
+preamp_stage2   1      28,493            205,930         estimate
 ecg_lpf         1      17,034            123,114         estimate
 demodulator     2      22                320             estimate
 baseband_lpf    2      64,930            938,544         estimate
 sequencer       1      logic             4,900           flow
-Total                                    1,502,281
+Total                                    1,555,127
 ==============  =====  ================  ==============  ========
 
 The sequencer's figure is the die of its stock OpenROAD flow (70 by
 70 um, 82 cells and 1018 um2 of cells after synthesis, DEVLA design notes,
-note 2.6). The baseband low-passes take 63 % of the total, most of it in
+note 2.6). The baseband low-passes take 60 % of the total, most of it in
 their MIM capacitors. The drawn first stage is shown below (plot by
 tools/plot_layout.py).
 

@@ -424,35 +424,33 @@ named, unless a note says otherwise.
    is 26.4, 26.4 and 25.9 uS over the corners (operating point), so the
    spread is the MIM capacitors' share plus the degeneration resistor's.
 
-4.14 Common-mode loops under mismatch
-   The loops bench takes the stage-2 common-mode loop at the full-code
-   swing but had run at the nominal draw alone. The cmfb_mismatch bench
-   holds only the two common-mode loops, broken as in the loops bench, with
-   stage 1 held at 67.5 mV and stage 2 at 0.68 V of differential output.
-   It moves the AC drive from one VCM pin to the other with alter, because
-   each reset in the loops bench loads the whole circuit again. The table
-   gives its phase margins over 30 fixed-seed mismatch samples at tt
-   (cmfb_mismatch bench, tt, extracted first stage and schematic second
-   stage, made by ``make cmfb_mismatch``).
+4.14 Loops under mismatch
+   The loops bench holds the stage-2 loops at the full-code swing but runs
+   at the nominal draw alone. ``make loops_mismatch`` runs it under 30
+   fixed-seed mismatch samples at tt, and the table gives the least
+   margins over each loop's gain band (loops bench, extracted first stage,
+   schematic elsewhere, stage 2 with the lead networks of note 4.17, made
+   by ``make loops_mismatch JOBS=4``).
 
-   ====================  ========  =======  =======  ========  ============
-   Loop                  Least     Mean     Sigma    Greatest  Least at
-   ====================  ========  =======  =======  ========  ============
-   stage 1, 67.5 mV      58.16     60.88    1.38     63.54     sample 27
-   stage 2, 0.68 V       78.94     80.82    0.90     82.44     sample 17
-   worst of the two      58.16     60.88    1.38     63.54     sample 27
-   ====================  ========  =======  =======  ========  ============
+   ======================  ========  =======  =======  ========  ============
+   Loop                    Least     Mean     Sigma    Greatest  Least at
+   ======================  ========  =======  =======  ========  ============
+   stage 1, differential   94.53     94.71    0.11     95.01     sample 11
+   stage 1, common mode    58.71     60.96    1.35     64.21     sample 20
+   stage 2, differential   72.66     76.05    1.07     77.04     sample 15
+   stage 2, common mode    58.02     61.20    1.23     63.69     sample 17
+   stage 2 at 0.68 V, DM   72.69     76.34    1.24     77.74     sample 15
+   stage 2 at 0.68 V, CM   58.84     62.01    1.23     64.54     sample 17
+   worst signal loop       72.66     76.05    1.07     77.04     sample 15
+   worst common mode       58.02     60.40    1.05     62.55     sample 17
+   ======================  ========  =======  =======  ========  ============
 
-   The crossovers spread from 52 to 69 kHz on stage 1 and 373 to 462 kHz
-   on stage 2, and the stage-2 output read 0.671 to 0.687 V, so mismatch
-   acts on every sample. The loops bench with the same 30 seeds gave the
-   same margins within 0.01 degree with stage 1 at zero output, and 77.2
-   degrees for its worst signal loop. Every loop holds the 45 degrees of
-   the stability rows. The whole loops bench under 30 samples took
-   1048 CPU-seconds, and the cmfb_mismatch bench 517 CPU-seconds for its
-   nominal run and 30 samples (about 17 s a run, on the shared 8-core
-   machine with 2 runs at once). Either is far above the 2 CPU-minutes that a row may add
-   to the CI run, so the figure has no row and is kept as a make target.
+   The operating points differ from sample to sample (each stage-2 output
+   from 0.869 to 0.925 V, sigma 12 to 13 mV), so mismatch acts on every
+   sample. Every loop holds the 45 degrees of the stability rows.
+   Each sample takes about 100 CPU-seconds, far above the 2 CPU-minutes
+   that a row may add to the CI run, so the figure has no row and is kept
+   as a make target.
 
 4.15 Stage-2 compensation and the carrier's conversion
    The test-mode amplitude read -15.89 % at slow, -8.01 % at tt and
@@ -514,6 +512,97 @@ named, unless a note says otherwise.
    the bandwidth is left as it is and the item is closed by these
    figures; the ECG low-pass corner still moves from 150 Hz to 124 to
    173 Hz at the crossings (note 9.2), which no row states.
+
+4.17 Stage-2 local compensation loop
+   The loops bench first took each loop gain from the stage's closed-loop
+   gain, as T = (G/G0)/(1 - G/G0). That sees the outer loop through Cin
+   and Cf alone and read 77 and 61 degrees at tt. The bench now breaks
+   each stage and follower at its output devices and combines Middlebrook's
+   voltage and current injections, differential and common mode
+   (benches/loops.py, tools/loop_gain.py), in the analog core with the
+   estimated wire loads and 2 pF on every output. Its row figure is the
+   least distance of the phase from 180 degrees wherever the gain is above
+   one, which at a plain crossover is the phase margin. With Cc from each
+   output to its cascode source, stage 2 read the following (loops bench,
+   extracted first stage, schematic elsewhere).
+
+   ======  ===============  ===============  ===============  ================
+   Corner  Differential     Crossover (MHz)  Common mode at   Common-mode
+           margin (deg)                      crossover (deg)  least (deg)
+   ======  ===============  ===============  ===============  ================
+   tt      8.6              19.8             31.2             0
+   slow    9.6              19.0             31.1             0
+   fast    8.3              20.4             32.1             0
+   ======  ===============  ===============  ===============  ================
+
+   The common-mode phase passed 180 degrees near 1.5 MHz with a gain near
+   12. Above gm_cas/Cc (19 uS over 4.7 pF, about 0.65 MHz) Cc ties fa to
+   the output, so the cascode's current follows the output voltage and is
+   integrated once at ya and again at the output. A 100 nA, 5 ns
+   differential current pulse into S2P and S2N rang at 20 MHz and lost
+   about a fifth of its amplitude each half cycle, and a common-mode pulse
+   rang near 15 MHz (transient of the same core, tt).
+
+   The attempts below were run through the same bench at tt with stage 2's
+   loops alone.
+
+   #. Miller compensation, Cc from each output to ya through 60, 110 or
+      200 kohm: 83 to 85 degrees differential at crossover, but Cc then
+      bridges the break from the high-gain node, the return ratio gains a
+      right-half-plane pole, and its phase passes 180 degrees near 70 kHz
+      with a gain near 28. The common mode read 37 to 46 degrees.
+   #. A series resistor and capacitor from ya and yb to VSS, so that ya is
+      resistive above the lead zero: 100 to 500 kohm with 1 or 2 pF gave 61
+      to 72 degrees differential, but the common-mode phase still came
+      within 10 to 41 degrees of 180 between its first two poles and the
+      zero at G_cmfb/Cc (17 uS, about 0.58 MHz). With 230 kohm and 2 pF and
+      only 3 of the 12 sink units on the CMFB diode (the rest on a fixed
+      diode) the common mode read 43 degrees, but the output common mode
+      moved 60 mV.
+   #. The same network with a larger capacitor, 4 to 8 pF, and 330 to
+      680 kohm. At 330 kohm the common-mode least margin rose from 51 to 69
+      degrees between 4 and 8 pF, and above 470 kohm the differential
+      margin fell below 64 degrees as ya's own capacitance put a pole near
+      the local crossover.
+
+   Each cascode node now has 330 um of res_high_po (about 330 kohm) and a
+   6 pF MIM capacitor to VSS. The lead zero sits near 80 kHz, below the
+   0.65 MHz where fa starts to follow the output, so the local loop
+   integrates once through its crossover near 11 MHz. The table gives the
+   least margins over the gain band (loops bench, extracted first stage,
+   schematic elsewhere; sf and fs crossings from a configuration outside
+   the repository that includes signoff/devla.toml, the others from
+   signoff/devla.toml and benches/crossings.toml).
+
+   ==============  ===============  ===============  ===============  ===============
+   Corner          Stage 2          Stage 2          Worst signal     Worst common
+                   differential     common mode      loop (deg)       mode (deg)
+   ==============  ===============  ===============  ===============  ===============
+   tt              75.7             61.1             75.7             61.1
+   slow            70.7             63.2             70.6             63.2
+   fast            75.9             58.8             75.9             58.3
+   ss, 1.6 V 70 C  76.9             60.9             76.9             59.8
+   ff, 2.0 V 0 C   72.6             61.7             72.6             61.7
+   sf, 1.6 V 0 C   74.7             62.0             74.7             62.0
+   fs, 2.0 V 70 C  75.7             59.8             75.7             59.8
+   slow_cold_typ   75.7             61.1             75.6             61.1
+   fast_hot_low    77.3             59.2             77.3             58.6
+   fast_rc_high    71.8             63.4             71.8             61.5
+   slow_rc_low     76.9             58.7             76.9             58.7
+   ==============  ===============  ===============  ===============  ===============
+
+   The stage-2 loops at the full-code swing (0.34 V a side, PRECHARGE
+   asserted) read within 1.5 degrees of these. Where the worst common-mode
+   loop differs from stage 2's it is stage 1's (58.3 degrees at fast). The
+   same pulses at tt now settle without ringing, the largest later
+   excursion being 6 % of the first. The conversion bench moved from
+   37.33, 36.97 and 37.57 dB to 37.27, 36.90 and 37.52 dB at tt, slow and
+   fast, because the lead capacitor slows ya while the output slews. The
+   noise bench reads 49.61 nV/rtHz at tt against 49.58, stage2_loaded
+   19.98 dB, and the loops bench's closed-loop bandwidths are 65.1 and
+   40.5 kHz at tt. The two capacitors add about 53,000 um2 to stage 2's
+   estimated area. The phase margins in notes 4.3, 4.11 and 4.15 come from
+   the closed-loop method.
 
 5. Low-passes
 -------------
@@ -1398,7 +1487,7 @@ the table below through tools/crossings_table.py. The target is not part of
 
 9.1 Figures at the crossings
    The table below was written by tools/crossings_table.py from the runs
-   of ``make -j3 crossings`` at commit 233f4bb (configuration
+   of ``make -j6 crossings`` with stage 2 as in note 4.17 (configuration
    benches/crossings.toml). The first stage is extracted from
    its layout in every run that contains it (stage1_gain, loops and noise),
    and every other block is its schematic. The carrier, sc_resistor,
@@ -1419,13 +1508,13 @@ the table below through tools/crossings_table.py. The target is not part of
    sc_resistor     sc_resistor       charge_per_volt_ff     fF       4.296            3.664            5.034            3.604            none
    sc_resistor     sc_resistor       req_gohm               Gohm     232.8            272.9            198.7            277.5            none
    preamp_stage1   stage1_gain       gain_db                dB       19.96            19.94            19.96            19.96            19.5 to 20.5    pass
-   preamp_stage1   stage1_gain       bandwidth_khz          kHz      67.49            51.21            49.95            71.85            none
-   preamp_stage2   stage2_loaded     gain_db                dB       19.98            19.98            19.92            19.98            19.5 to 20.5    pass
+   preamp_stage1   stage1_gain       bandwidth_khz          kHz      69.14            50.07            50.84            72.02            none
+   preamp_stage2   stage2_loaded     gain_db                dB       19.98            19.98            20               19.98            19.5 to 20.5    pass
    preamp_stage2   stage2_loaded     stage2_supply_ua       uA       8.063            8.365            8.556            8.063            none
-   stability       loops             signal_pm_deg          deg      77.79            78.02            76.95            78.45            >= 45           pass
-   stability       loops             common_mode_pm_deg     deg      61.12            71.21            61.8             59.56            >= 45           pass
-   stability       loops             stage1_bw_hz           kHz      66.44            51.7             49.75            70.79            none
-   stability       loops             stage2_bw_hz           kHz      41.17            46.43            32.26            49.95            none
+   stability       loops             signal_pm_deg          deg      75.59            77.31            71.77            76.94            >= 45           pass
+   stability       loops             common_mode_pm_deg     deg      61.07            58.61            61.47            58.66            >= 45           pass
+   stability       loops             stage1_bw_hz           kHz      70.8             50.9             51.99            73.67            none
+   stability       loops             stage2_bw_hz           kHz      41.41            47.11            32.39            50.63            none
    ecg_lpf         filters_ecg       gain_10hz_db           dB       -0.03437         -0.02836         -0.03575         -0.0306          none
    ecg_lpf         filters_ecg       corner_hz              Hz       154.9            149.4            124.2            173.3            none
    ecg_lpf         filters_ecg       carrier_gain_shift_db  dB       -0.02165         0.005366         -0.03223         -0.01793         none
@@ -1436,8 +1525,8 @@ the table below through tools/crossings_table.py. The target is not part of
    baseband_lpf    filters_baseband  drift_mv               mV       0.01             -0.0149          -0.0117          -0.0316          none
    test_network    testnet_check     r_step_ohm             ohm      44.37            37.89            50.25            37.99            none
    test_network    testnet_check     r_step_resistors_ohm   ohm      44.53            37.9             50.26            38.15            none
-   preamplifier    noise             density_9k5_nv         nV/rtHz  48.47            49.51            54.21            45.97            <= 60           pass
-   preamplifier    noise             ecg_band_uv            uVrms    9.346            10.25            10.24            9.308            <= 6 (stretch)  miss all
+   preamplifier    noise             density_9k5_nv         nV/rtHz  47.82            49.54            54.26            45.97            <= 60           pass
+   preamplifier    noise             ecg_band_uv            uVrms    9.287            10.25            10.24            9.308            <= 6 (stretch)  miss all
    ==============  ================  =====================  =======  ===============  ===============  ===============  ===============  ==============  ========
 
    Every binding row that a block bench carries holds at every crossing.
@@ -1538,28 +1627,31 @@ the table below through tools/crossings_table.py. The target is not part of
    figures at those two crossings are the fallback's.
 
 9.4 Run cost
-   The CPU time of each run of ``make -j2 crossings`` is given below in
-   seconds, as /usr/bin/time reports it for signoff sim and its children
-   (extraction of the first stage included).
+   The CPU time of each run of ``make -j6 crossings`` (note 9.1) is given
+   below in seconds, as /usr/bin/time reports it for signoff sim and its
+   children (extraction of the first stage included).
 
    ================  =============  ============  ============  ===========  ===========
    CPU (s)           slow_cold_typ  fast_hot_low  fast_rc_high  slow_rc_low  First stage
    ================  =============  ============  ============  ===========  ===========
-   carrier           60             56            54            59           absent
-   sc_resistor       16             15            15            14           absent
-   stage1_gain       11             9             9             10           extracted
-   stage2_loaded     60             58            64            59           absent
-   loops             29             22            27            32           extracted
-   filters_ecg       44             41            42            43           absent
-   filters_baseband  76             81            83            86           absent
-   testnet_check     1              1             1             1            absent
-   noise             120            66            56            113          extracted
-   total             418            351           352           417
+   carrier           141            138           133           144          absent
+   sc_resistor       27             30            29            27           absent
+   stage1_gain       20             19            22            24           extracted
+   stage2_loaded     129            123           146           138          absent
+   loops             85             90            87            88           extracted
+   filters_ecg       57             53            54            57           absent
+   filters_baseband  140            145           134           122          absent
+   testnet_check     2              2             2             3            absent
+   noise             396            162           151           442          extracted
+   total             996            764           759           1045
    ================  =============  ============  ============  ===========  ===========
 
-   The 36 runs took 1538 CPU-seconds (25.6 CPU-minutes) and about 12
-   minutes of wall time with three runs at a time on a shared machine. The carrier runs hold 30 samples
-   each. The two testmode runs of 9.2 took 2026 CPU-seconds at tt and
+   The 36 runs took 3563 CPU-seconds (59.4 CPU-minutes) and 645 s of wall
+   time with six runs at a time. The same runs with three at a time, before
+   the loops bench broke the output devices, took 1538 CPU-seconds, and
+   every bench but loops took about twice as long here, so most of the rise
+   is the machine's load. The loops bench now takes about 90 s a run
+   against 28. The carrier runs hold 30 samples each. The two testmode runs of 9.2 took 2026 CPU-seconds at tt and
    2138 at fast_rc_high, and are not part of the target.
 
 10. Model of errors and noise

@@ -118,8 +118,9 @@ Each was checked by the shortest run that shows it.
        sense stays linear at any differential swing. The pair compares the
        sense node with VCM.
      - loops bench, which also breaks the stage-2 common-mode loop with the
-       outputs held 0.34 V from VCM per side (77 degrees at tt, 77 at slow,
-       75 at fast). The loop has not been run under mismatch.
+       outputs held 0.34 V from VCM per side (61.9 degrees at tt, 64.6 at
+       slow, 59.4 at fast, and at least 58.8 over 30 mismatch samples at
+       tt, DEVLA design notes, note 4.14).
    * - 2
      - Respiration resolution has no share for the carrier's amplitude noise
        or the baseband follower's noise, and 22 ppm of the baseline is only
@@ -286,12 +287,20 @@ The review found no fault that blocks a row. It read the SHUNT period at
      - Fixed: PRECHARGE is released 8 cycles after the edge that applies
        the code (DEVLA design notes, note 2.4).
      - logic bench; chain and startup benches
+   * - 18
+     - Stage 2's local Cc loop had 9 degrees differential and 31 common
+       mode, unseen by the closed-loop bench.
+     - blocks stability
+     - 330 kohm and 6 pF lead on each cascode node (DEVLA design notes,
+       note 4.17).
+     - loops bench, broken at output devices
 
 Cases worked through without a fault: carrier headroom of every unit and
 cascode at the three corners (smallest margin 71 mV), the self-biased PMOS
-reference loop (82 degrees or more), stage-2 stability and swing at slow
-with the full carrier and the ECG, the baseband precharge and release,
-the sequencer's reset, settle, test entry and exit and reset while
-running, and the stage-1 headroom at ss and ff. The carrier mismatch, the
-I output ripple and ECG feedthrough, the ECG low-pass start-up and the
-SC resistor with 0.5 um switches were not run by the review.
+reference loop (82 degrees or more), stage-2 stability in closed loop (case
+18 gives the local loop) and swing at slow with the full carrier and the
+ECG, the baseband precharge and release, the sequencer's reset, settle,
+test entry and exit and reset while running, and the stage-1 headroom at ss
+and ff. The carrier mismatch, the I output ripple and ECG feedthrough, the
+ECG low-pass start-up and the SC resistor with 0.5 um switches were not run
+by the review.

@@ -86,6 +86,17 @@ xnoutb    OUTN    yb      VSS     VSS   sky130_fd_pr__nfet_01v8 w=0.8 l=1 ad=0.2
 xccp      OUTP    fa      sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5 $ 4.7 pF, closed-loop bandwidth near 40 kHz
 xccn      OUTN    fb      sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 
+* Above gm_cas/Cc (about 0.65 MHz) Cc ties fa to the output, so the cascode
+* current follows the output and a purely capacitive ya would integrate it a
+* second time. The lead network makes ya resistive from about 80 kHz, so the
+* loop through Cc, the cascode and the output device integrates once through
+* its crossover near 10 MHz. R sets that crossover, gm_cas gm_out R / Cout,
+* and with ya's own 60 fF a pole near 8 MHz.
+xrleada   ya      leada   VSS   sky130_fd_pr__res_high_po w=0.35 l=330 $ about 330 kohm
+xcleada   leada   VSS     sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4 $ 6 pF, lead zero near 80 kHz
+xrleadb   yb      leadb   VSS   sky130_fd_pr__res_high_po w=0.35 l=330
+xcleadb   leadb   VSS     sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
+
 * ------------------------------------------------------------------------------
 * Common-mode feedback
 * ------------------------------------------------------------------------------

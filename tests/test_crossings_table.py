@@ -12,10 +12,10 @@ CORNERS = ["cold", "hot"]
 LIMITS = {"stage1_gain.gain_db": {"name": "stage1_gain", "min": 19.5, "max": 20.5, "stretch": False}}
 
 
-def write_run(runs, bench, corner, log, status=0, cpu="12.5 0.5"):
+def write_run(runs, bench, corner, log, status=0, cpu="12.5 0.5", log_name="run.log"):
     folder = runs / f"{bench}.{corner}" / "spec" / bench / corner
     folder.mkdir(parents=True)
-    (folder / "run.log").write_text(log)
+    (folder / log_name).write_text(log)
     (runs / f"{bench}.{corner}.txt").write_text(f"{bench} {corner}: ...\nexit_status = {status}\n")
     (runs / f"{bench}.{corner}.time").write_text(f"cpu_s = {cpu}\n")
 
@@ -31,6 +31,14 @@ def test_values_land_in_their_corners(tmp_path):
     assert row_of(rows, "stage1_gain", "gain_db")[4:] == ["19.96", "19.81", "19.5 to 20.5", "pass"]
     assert row_of(rows, "stage1_gain", "bandwidth_khz")[4:6] == ["83.68", "91.2"]
     assert crossings_table.read_cpu(str(tmp_path), "stage1_gain", "cold") == 13.0
+
+
+def test_command_bench_log(tmp_path):
+    write_run(tmp_path, "loops", "cold", "signal_pm_deg = 70.56\n", log_name="command.log")
+    write_run(tmp_path, "loops", "hot", "other = 1\n", log_name="command.log")
+    rows, problems = crossings_table.collect(str(tmp_path), CORNERS, {})
+    assert row_of(rows, "loops", "signal_pm_deg")[4:6] == ["70.56", "no value"]
+    assert "loops hot: no signal_pm_deg (exit 0)" in problems
 
 
 def test_miss_is_named_in_either_order(tmp_path):

@@ -39,3 +39,15 @@ def test_missing_figure_fails(tmp_path):
 def test_wrong_count_fails(tmp_path):
     write_samples(tmp_path, [60.0, 61.0])
     assert run(tmp_path, 3).returncode != 0
+
+
+def test_command_bench_logs(tmp_path):
+    for number, value in enumerate([70.0, 66.0], start=1):
+        sample = tmp_path / f"tt_sample_{number}"
+        sample.mkdir()
+        (sample / "command.log").write_text(f"pm_deg = {value}\n")
+    done = run(tmp_path, 2)
+    assert done.returncode == 0, done.stdout
+    fields = done.stdout.splitlines()[1].split()
+    assert [float(field) for field in fields[1:4]] == [66.0, 70.0, 68.0]
+    assert fields[5] == "tt_sample_2"

@@ -115,7 +115,7 @@ def read_log_figure(folder, figure):
     """Last value printed under the figure's name in one run, or None."""
     pattern = re.compile(rf"^{re.escape(figure)}\s*=\s*(\S+)\s*$")
     found = None
-    for path in (os.path.join(folder, name) for name in ("run.log", "post.log")):
+    for path in (os.path.join(folder, name) for name in ("run.log", "post.log", "command.log")):
         if not os.path.isfile(path):
             continue
         with open(path, errors="replace") as handle:

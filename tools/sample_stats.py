@@ -4,7 +4,7 @@
 # ==============================================================================
 """Least, greatest, mean and sigma of figures over a bench's mismatch samples.
 
-Reads the run.log and post.log of every CORNER_sample_N folder under one
+Reads the run.log, post.log and command.log of every CORNER_sample_N folder under one
 bench folder of a signoff sim run, and exits non-zero if any sample lacks a figure or the count
 differs from --samples.
 """
@@ -48,7 +48,7 @@ def main(argv=None):
     missing = []
     for folder in folders:
         figures = {}
-        for log in (folder / "run.log", folder / "post.log"):
+        for log in (folder / "run.log", folder / "post.log", folder / "command.log"):
             if log.exists():
                 figures.update(read_sample(log))
         for name in args.figures:

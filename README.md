@@ -119,7 +119,7 @@ design notes:
 | Target | Runs |
 |---|---|
 | `make -j2 crossings` | each block's shortest bench at the four crossing corners |
-| `make cmfb_mismatch` | common-mode loops under 30 mismatch samples at full swing |
+| `make loops_mismatch` | every signal and common-mode loop under 30 mismatch samples at typical |
 | `make model_sweeps` | the model over every code, ECG amplitude and body phase at each corner |
 | `make datasheet_plots` | the datasheet's curves from fresh bench runs |
 | `make area` | the drawn stage's area and the estimate for every other block |
