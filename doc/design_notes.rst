@@ -429,8 +429,9 @@ named, unless a note says otherwise.
    at the nominal draw alone. ``make loops_mismatch`` runs it under 30
    fixed-seed mismatch samples at tt, and the table gives the least
    margins over each loop's gain band (loops bench, extracted first stage,
-   schematic elsewhere, stage 2 with the lead networks of note 4.17, made
-   by ``make loops_mismatch JOBS=4``).
+   schematic elsewhere, stage 2 with the lead networks of note 4.17 but
+   before its CMFB pair was degenerated, made by ``make loops_mismatch
+   JOBS=4``).
 
    ======================  ========  =======  =======  ========  ============
    Loop                    Least     Mean     Sigma    Greatest  Least at
@@ -568,41 +569,63 @@ named, unless a note says otherwise.
    Each cascode node now has 330 um of res_high_po (about 330 kohm) and a
    6 pF MIM capacitor to VSS. The lead zero sits near 80 kHz, below the
    0.65 MHz where fa starts to follow the output, so the local loop
-   integrates once through its crossover near 11 MHz. The table gives the
-   least margins over the gain band (loops bench, extracted first stage,
-   schematic elsewhere; sf and fs crossings from a configuration outside
-   the repository that includes signoff/devla.toml, the others from
-   signoff/devla.toml and benches/crossings.toml).
+   integrates once through its crossover near 11 MHz.
+
+   That network alone met both rows in small signal (75.7 and 61.1 degrees
+   at tt) but not in large signal. Powered up in SETTLE at tt, stage 2 fell
+   into a common-mode relaxation oscillation of about 1 V peak to peak near
+   90 kHz, and after SETTLE's release it swung rail to rail (a transient of
+   stage 2 and its loads from a 10 us supply ramp). The CMFB pair steers
+   fully within about 0.1 V, and the lead capacitor keeps ya slow while Cc
+   drags fa above the cascode's cut-off, so a large error grows into a
+   limit cycle. A 230 kohm, 2 pF network fell into the same cycle after
+   0.5 V common-mode kicks at tt and fast, and 4 pF after a kick in SETTLE
+   at fast. Each CMFB device now has its own 200 nA tail, and 1 Mohm of
+   res_high_po between the two sources keeps the pair linear over about
+   0.2 V. The stage2_recovery bench powers the stage up in SETTLE and kicks
+   its common mode by 0.5 V up and down, in SETTLE and after release. It
+   reads 0.19, 0.18 and 0.20 mV of peak-to-peak common mode at tt, slow and
+   fast, where the network without the degeneration read 1820 mV at fast
+   and 1572 mV at tt. The same 0.5 V kicks leave no cycle at any of the
+   eleven corners below, nor do 2 V kicks at tt, slow and fast (copies of
+   that bench run by hand with each corner's models). The degeneration costs CMFB gain, so the output common mode
+   sits 3.5, -10.5 and +13.2 mV from VCM at tt, slow and fast
+   (stage2_recovery bench), against 2.9, -1.1 and +6.1 mV before.
+
+   The table gives the least margins over the gain band (loops bench,
+   extracted first stage, schematic elsewhere; sf and fs crossings from a
+   configuration outside the repository that includes signoff/devla.toml,
+   the others from signoff/devla.toml and benches/crossings.toml).
 
    ==============  ===============  ===============  ===============  ===============
    Corner          Stage 2          Stage 2          Worst signal     Worst common
                    differential     common mode      loop (deg)       mode (deg)
    ==============  ===============  ===============  ===============  ===============
-   tt              75.7             61.1             75.7             61.1
-   slow            70.7             63.2             70.6             63.2
-   fast            75.9             58.8             75.9             58.3
-   ss, 1.6 V 70 C  76.9             60.9             76.9             59.8
-   ff, 2.0 V 0 C   72.6             61.7             72.6             61.7
-   sf, 1.6 V 0 C   74.7             62.0             74.7             62.0
-   fs, 2.0 V 70 C  75.7             59.8             75.7             59.8
-   slow_cold_typ   75.7             61.1             75.6             61.1
-   fast_hot_low    77.3             59.2             77.3             58.6
-   fast_rc_high    71.8             63.4             71.8             61.5
-   slow_rc_low     76.9             58.7             76.9             58.7
+   tt              75.7             54.6             75.7             54.6
+   slow            70.7             56.5             70.5             56.5
+   fast            75.9             52.6             75.9             52.6
+   ss, 1.6 V 70 C  77.0             54.1             77.0             54.1
+   ff, 2.0 V 0 C   72.6             55.2             72.6             55.2
+   sf, 1.6 V 0 C   74.7             55.7             74.7             55.7
+   fs, 2.0 V 70 C  75.7             53.4             75.7             53.4
+   slow_cold_typ   75.6             54.9             75.6             54.9
+   fast_hot_low    77.3             53.2             77.3             53.2
+   fast_rc_high    71.8             55.7             71.8             55.7
+   slow_rc_low     77.0             53.2             77.0             53.2
    ==============  ===============  ===============  ===============  ===============
 
    The stage-2 loops at the full-code swing (0.34 V a side, PRECHARGE
-   asserted) read within 1.5 degrees of these. Where the worst common-mode
-   loop differs from stage 2's it is stage 1's (58.3 degrees at fast). The
-   same pulses at tt now settle without ringing, the largest later
-   excursion being 6 % of the first. The conversion bench moved from
+   asserted) read within 1.5 degrees of these. A 100 nA, 5 ns pulse at tt
+   with the lead network in place settled without ringing, the largest
+   later excursion being 6 % of the first. The conversion bench moved from
    37.33, 36.97 and 37.57 dB to 37.27, 36.90 and 37.52 dB at tt, slow and
    fast, because the lead capacitor slows ya while the output slews. The
-   noise bench reads 49.61 nV/rtHz at tt against 49.58, stage2_loaded
-   19.98 dB, and the loops bench's closed-loop bandwidths are 65.1 and
-   40.5 kHz at tt. The two capacitors add about 53,000 um2 to stage 2's
-   estimated area. The phase margins in notes 4.3, 4.11 and 4.15 come from
-   the closed-loop method.
+   noise bench read 49.61 nV/rtHz at tt against 49.58 with the lead
+   network alone, stage2_loaded reads 19.98, 19.97 and 19.97 dB, and the
+   loops bench's closed-loop bandwidths are 65.1 and 40.5 kHz at tt. The
+   two capacitors add about 53,000 um2 to stage 2's estimated area. The
+   phase margins in notes 4.3, 4.11 and 4.15 come from the closed-loop
+   method.
 
 5. Low-passes
 -------------
@@ -1487,7 +1510,8 @@ the table below through tools/crossings_table.py. The target is not part of
 
 9.1 Figures at the crossings
    The table below was written by tools/crossings_table.py from the runs
-   of ``make -j6 crossings`` with stage 2 as in note 4.17 (configuration
+   of ``make -j6 crossings`` with stage 2's lead networks of note 4.17
+   but before its CMFB pair was degenerated (configuration
    benches/crossings.toml). The first stage is extracted from
    its layout in every run that contains it (stage1_gain, loops and noise),
    and every other block is its schematic. The carrier, sc_resistor,

@@ -291,9 +291,9 @@ The review found no fault that blocks a row. It read the SHUNT period at
      - Stage 2's local Cc loop had 9 degrees differential and 31 common
        mode, unseen by the closed-loop bench.
      - blocks stability
-     - 330 kohm and 6 pF lead on each cascode node (DEVLA design notes,
-       note 4.17).
-     - loops bench, broken at output devices
+     - 330 kohm, 6 pF lead per cascode node, degenerated CMFB pair
+       (DEVLA design notes, note 4.17).
+     - loops and stage2_recovery benches
 
 Cases worked through without a fault: carrier headroom of every unit and
 cascode at the three corners (smallest margin 71 mV), the self-biased PMOS

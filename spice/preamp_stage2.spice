@@ -113,10 +113,16 @@ xcmsetpn  cms     SETTLE  OUTP    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad
 xcmsetpp  cms     settleb OUTP    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmsetnn  cms     SETTLE  OUTN    VSS   sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xcmsetnp  cms     settleb OUTN    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xcmtail   cmt     IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=15 l=2 ad=4.35 as=4.35 pd=30.58 ps=30.58 $ 400 nA
+* Each CMFB device has its own 200 nA tail and the two sources are joined by
+* 1 Mohm, so the pair stays linear over about 0.2 V of common-mode error. A pair
+* that steers fully within 0.1 V let a common-mode kick grow into a limit cycle
+* through the cascode nodes' lead networks.
+xcmtaila  cmta    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 200 nA
+xcmtailb  cmtb    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
+xrcmdeg   cmta    cmtb    VSS   sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 Mohm, gm R/2 near 1.5
 * The output stage inverts, so the sensed side drives the diode.
-xcmsens   vcmfb   cms     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 15, L 2, keeps the tail in saturation at 1.6 V (pfet_01v8_lvt tt table)
-xcmref    cmdump  VCM     cmt     cmt   sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xcmsens   vcmfb   cms     cmta    cmta  sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ gm/ID 15, L 2, keeps the tail in saturation at 1.6 V (pfet_01v8_lvt tt table)
+xcmref    cmdump  VCM     cmtb    cmtb  sky130_fd_pr__pfet_01v8_lvt w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * The diode is cascoded like the sinks, so that it sees their drain voltage and
 * the pair balances at the designed current. The dump side matches it.
 xncmd     cmx     vcmfb   VSS     VSS   sky130_fd_pr__nfet_01v8 w=1.04 l=2 ad=0.3016 as=0.3016 pd=2.66 ps=2.66 $ one 200 nA unit
