@@ -588,8 +588,8 @@ named, unless a note says otherwise.
    fast, where the network without the degeneration read 1820 mV at fast
    and 1572 mV at tt. The same 0.5 V kicks leave no cycle at any of the
    eleven corners below, nor do 2 V kicks at tt, slow and fast (copies of
-   that bench run by hand with each corner's models). The degeneration costs CMFB gain, so the output common mode
-   sits 3.5, -10.5 and +13.2 mV from VCM at tt, slow and fast
+   that bench outside the configuration, with each corner's models). The
+   degeneration costs CMFB gain, so the output common mode sits 3.5, -10.5 and +13.2 mV from VCM at tt, slow and fast
    (stage2_recovery bench), against 2.9, -1.1 and +6.1 mV before.
 
    The table gives the least margins over the gain band (loops bench,
@@ -626,6 +626,15 @@ named, unless a note says otherwise.
    two capacitors add about 53,000 um2 to stage 2's estimated area. The
    phase margins in notes 4.3, 4.11 and 4.15 come from the closed-loop
    method.
+
+   With the lead networks and the degenerated pair, the injection bench's
+   operating point at fast and 70 C failed dynamic gmin, true gmin and
+   source stepping within ngspice's default 100 iterations (itl1) and came
+   from the transient fallback, so the bench printed no figure and the
+   input_dc_shift row failed (CI run of commit 1dce724). The fallback left
+   stage 2's output common mode 0.1 to 0.2 V below VCM. With itl1 of 1000
+   dynamic gmin stepping completes at slow and fast (injection bench, 70 C,
+   and an operating point alone of the same deck), and no tolerance moves.
 
 5. Low-passes
 -------------
