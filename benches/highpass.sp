@@ -5,7 +5,7 @@ highpass: high-pass corner of each preamplifier stage from a step decay
 * Each stage starts in SETTLE, is released at 3 ms and gets a small input step
 * at 5 ms. Its differential output then decays with tau = Req Cf. The output is
 * sampled in the gap before each PH1 edge, so every sample sees the SC resistor
-* in the same state, and ln(output) is fitted over 30 cycles.
+* in the same state, and ln(output) is fitted over 15 cycles from 10 ms.
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 .param release = 3m
@@ -64,8 +64,10 @@ xbbq    bdqp bdqn bqop bqon settle irefbq vdd 0 baseband_lpf
 
 * The SC resistors' floating mid nodes have no DC path, so every node gets
 * 1e18 ohm to ground for the operating point. The output moves by 30 uV per
-* cycle, so the tolerances are tightened well below that.
-.option rshunt=1e18 reltol=1e-4 abstol=1e-13 chgtol=1e-17 method=gear
+* cycle, so the tolerances are tightened well below that. At ngspice's default
+* gmin of 1e-12 S the cells' floating nodes relax within a few milliseconds
+* and the cell reads as a much larger resistor, so gmin is 1e-14 S.
+.option rshunt=1e18 gmin=1e-14 reltol=1e-4 abstol=1e-13 chgtol=1e-17 method=gear
 
 * KLU, the sparse direct solver, in place of ngspice's default Sparse 1.3:
 * the same waveforms to 1e-5 and about 40 % less CPU with the carrier on
@@ -75,12 +77,14 @@ xbbq    bdqp bdqn bqop bqon settle irefbq vdd 0 baseband_lpf
 .control
 set num_threads=1
 save v(a1p) v(a1n) v(b2p) v(b2n)
-tran 1m 37m 0 20u
+tran 1m 25m 0 20u
 linearize v(a1p) v(a1n) v(b2p) v(b2n)
 
-* least-squares slope of ln(output) over 30 cycles
+* least-squares slope of ln(output) over 15 cycles
+* The first cycles after the step decay more slowly than the rest, so the
+* window starts five cycles after it.
 let t   = time
-let win = (t ge 7e-3) and (t le 37e-3)
+let win = (t ge 10e-3) and (t le 25e-3)
 let w   = win/mean(win)
 let tm  = mean(w*t)
 let va  = abs(v(a1p) - v(a1n)) + 1e-12
