@@ -19,9 +19,10 @@ injection: first-stage input node DC shift from leakage and charge injection
 * stage. A spare pair of schematic cells served before, but on the extracted
 * stage the drawn cells move about twice its charge per volt (design note
 * 3.6), and its second run was a third of the cost.
-* The node capacitances are the stage's MIM units from the kit's own
-* capacitance parameters. Gate and junction capacitance on the node are left
-* out, as they are a few percent of Cin + Cf.
+* The node capacitances are the stages' MIM units from the kit's own
+* capacitance parameters: Cin 20 and Cf 2 units in stage 1, 10 and 1 in
+* stage 2. Gate and junction capacitance on the node are left out, as they
+* are a few percent of Cin + Cf.
 *
 * Cost (design note 6.12): every phase edge takes about a thousand time steps
 * of a few picoseconds at these tolerances, so a run costs about 10 CPU-s per
@@ -54,8 +55,10 @@ injection: first-stage input node DC shift from leakage and charge injection
 .param tmax     = 20u
 .param rdrv     = 1k
 
-.csparam cin    = {10 * cunit}
-.csparam cf     = {cunit}
+.csparam cin1   = {20 * cunit}
+.csparam cf1    = {2 * cunit}
+.csparam cin2   = {10 * cunit}
+.csparam cf2    = {cunit}
 .csparam cycles = {cycles}
 .csparam t_first = {t_first}
 .csparam t_last = {t_last}
@@ -157,7 +160,7 @@ meas tran q1_k find charge_k at=$&t_last
 let q_known = (q1_k - q0_k) / cycles
 set q_known = "$&q_known"
 
-let charge_s1a = cin * (v(xstage1.ga) - v(ra)) + cf * (v(xstage1.ga) - v(s1n))
+let charge_s1a = cin1 * (v(xstage1.ga) - v(ra)) + cf1 * (v(xstage1.ga) - v(s1n))
 meas tran q0_s1a find charge_s1a at=$&t_first
 meas tran q1_s1a find charge_s1a at=$&t_last
 let gap_s1a = v(xstage1.ga) - v(s1n)
@@ -166,7 +169,7 @@ let q_s1a = (q1_s1a - q0_s1a) / cycles
 set base_s1a = "$&q_s1a"
 set gap_s1a = "$&gap_avg_s1a"
 
-let charge_s1b = cin * (v(xstage1.gb) - v(la)) + cf * (v(xstage1.gb) - v(s1p))
+let charge_s1b = cin1 * (v(xstage1.gb) - v(la)) + cf1 * (v(xstage1.gb) - v(s1p))
 meas tran q0_s1b find charge_s1b at=$&t_first
 meas tran q1_s1b find charge_s1b at=$&t_last
 let gap_s1b = v(xstage1.gb) - v(s1p)
@@ -175,7 +178,7 @@ let q_s1b = (q1_s1b - q0_s1b) / cycles
 set base_s1b = "$&q_s1b"
 set gap_s1b = "$&gap_avg_s1b"
 
-let charge_s2a = cin * (v(xstage2.ga) - v(s1p)) + cf * (v(xstage2.ga) - v(s2n))
+let charge_s2a = cin2 * (v(xstage2.ga) - v(s1p)) + cf2 * (v(xstage2.ga) - v(s2n))
 meas tran q0_s2a find charge_s2a at=$&t_first
 meas tran q1_s2a find charge_s2a at=$&t_last
 let gap_s2a = v(xstage2.ga) - v(s2n)
@@ -184,7 +187,7 @@ let q_s2a = (q1_s2a - q0_s2a) / cycles
 set base_s2a = "$&q_s2a"
 set gap_s2a = "$&gap_avg_s2a"
 
-let charge_s2b = cin * (v(xstage2.gb) - v(s1n)) + cf * (v(xstage2.gb) - v(s2p))
+let charge_s2b = cin2 * (v(xstage2.gb) - v(s1n)) + cf2 * (v(xstage2.gb) - v(s2p))
 meas tran q0_s2b find charge_s2b at=$&t_first
 meas tran q1_s2b find charge_s2b at=$&t_last
 let gap_s2b = v(xstage2.gb) - v(s2p)

@@ -342,13 +342,14 @@ values.csv.
 
 The curves below were drawn by tools/plot_datasheet.py (``make
 datasheet_plots``) from signoff sim runs of the DEVLA configuration, with
-the first stage extracted and every other block a schematic. The ECG,
-noise, carrier and test-mode runs were made on the tree of commit 56dc762
-with the plotting benches added, before PRECHARGE was lengthened by one
-cycle (DEVLA design notes, note 2.4) and before the carrier reference was
-made quieter (note 1.9), and section 4 gives the figures of the final
-tree. The model's record is
-from the model bench of the run named in section 4.
+the first stage extracted and every other block a schematic. The ECG and
+noise runs were made on the tree with the first stage's Cf of two units
+(DEVLA design notes, note 3.8). The carrier and test-mode runs were made on
+the tree of commit 56dc762 with the plotting benches added, before
+PRECHARGE was lengthened by one cycle (note 2.4), before the carrier
+reference was made quieter (note 1.9) and before that first stage, and
+section 4 gives the figures of the final tree. The model's record is from
+the model bench of the run named in section 4.
 
 The ECG gain from the preamplifier input to the ECG output is shown below
 at the three corners (ecg_ac bench, .ac with every phase held, so the SC
@@ -501,28 +502,28 @@ area is an estimate. tools/area_estimate.py sums a footprint for each
 device (its drawn body with the diffusion, contacts and spacing that an
 instance needs), reads the ratio of the drawn stage's area to its own
 device footprints, and scales every other block by that ratio. The drawn
-stage is one row 1479 um long, so the ratio (7.2) includes wide routing
+stage is one row 1532 um long, so the ratio (6.3) includes wide routing
 channels, and the estimate is an upper bound for a compact floor plan.
 The table below was printed by ``make area``.
 
 ==============  =====  ================  ==============  ========
 Block           Count  Devices (um2)     Area (um2)      Source
 ==============  =====  ================  ==============  ========
-bias            1      3,003             21,702          estimate
-carrier_source  1      6,580             47,556          estimate
-test_network    1      1,739             12,572          estimate
-preamp_stage1   1      27,740            200,489         layout
-preamp_stage2   1      28,493            205,930         estimate
-ecg_lpf         1      17,034            123,114         estimate
-demodulator     2      22                320             estimate
-baseband_lpf    2      64,930            938,544         estimate
+bias            1      3,003             18,872          estimate
+carrier_source  1      6,580             41,355          estimate
+test_network    1      1,739             10,932          estimate
+preamp_stage1   1      41,490            260,760         layout
+preamp_stage2   1      29,649            186,342         estimate
+ecg_lpf         1      17,034            107,058         estimate
+demodulator     2      22                278             estimate
+baseband_lpf    2      64,930            816,148         estimate
 sequencer       1      logic             4,900           flow
-Total                                    1,555,127
+Total                                    1,446,645
 ==============  =====  ================  ==============  ========
 
 The sequencer's figure is the die of its stock OpenROAD flow (70 by
 70 um, 82 cells and 1018 um2 of cells after synthesis, DEVLA design notes,
-note 2.6). The baseband low-passes take 60 % of the total, most of it in
+note 2.6). The baseband low-passes take 56 % of the total, most of it in
 their MIM capacitors. The drawn first stage is shown below (plot by
 tools/plot_layout.py).
 

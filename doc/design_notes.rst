@@ -174,8 +174,9 @@ named, unless a note says otherwise.
    198 Gohm at slow and 285 Gohm at fast. Cf is one 1.0 pF unit and Cin ten
    of them, which gives 1/(2 pi Req Cf) of 0.71, 0.71 and 0.64 Hz. The
    highpass bench reads 0.60 Hz at tt from the decay of a step, so the
-   cell moves about 15% less charge in the stage than on the bench. The
-   cause is not found yet.
+   cell moves about 15% less charge in the stage than on the bench. That
+   figure was read at ngspice's default gmin, which slows the cells'
+   floating nodes (note 3.8).
 
 3.3 Bench tolerances
    With abstol 1e-17 and chgtol 1e-20 the sc_resistor bench stopped at the
@@ -205,8 +206,8 @@ named, unless a note says otherwise.
    which brings the nodes to 2.7 to 20.7 fF. The highpass bench reads
    0.959 Hz at tt on the extracted resized stage, against the 1 Hz limit.
    Magic also extracts 3 to 4 fF between the plates of every 2 um unit
-   besides the device. Larger SC units with Cf and Cin grown would restore
-   the margin.
+   besides the device. Both highpass figures were read at the default
+   gmin (note 3.8).
 
 3.6 Drawn SC cells and the spare pair
    The injection bench divided each node's net charge per cycle by the
@@ -294,13 +295,49 @@ named, unless a note says otherwise.
       fails LVS.
 
    In the CI run of commit 8f53824 (extracted first stage) the highpass
-   bench reads 0.849, 0.845 and 0.831 Hz at tt, slow and fast, so the
-   stage-1 high-pass holds at least 15 % below its 1 Hz limit again
-   (note 3.5).
+   bench read 0.849, 0.845 and 0.831 Hz at tt, slow and fast, at the
+   default gmin; at 1e-14 S the same stage reads 1.2 to 1.3 Hz (note 3.8).
 
    In the stage's channel outside the SC cells PH2's track still runs
    beside vcmfb (50.7 fF). It was so before this change and is not
    changed here.
+
+3.8 High-pass at a small gmin
+   The highpass bench ran at ngspice's default gmin, which puts 1e-12 S
+   across every junction. On the SC cells' floating nodes of 10 to 18 fF
+   that is a relaxation of a few milliseconds against the 1 ms clock, so
+   the cells read as a much larger resistor than they are. The injection,
+   noise and ecg_ac benches already ran at 1e-13 to 1e-15 S. At gmin
+   1e-14 S the extracted stage of commit 1dce724 read 1.275, 1.203 and
+   1.278 Hz at tt, slow and fast (highpass bench), where the CI run of
+   8f53824 had read 0.849, 0.845 and 0.831 Hz at the default gmin. The
+   drawn cells move about twice the schematic cell's charge per volt per
+   cycle, because the wiring on their switched nodes (9.7 to 17.8 fF
+   against 9.5 fF units, note 3.7) joins the charge sharing: the injection
+   bench reads 8.95 and 7.17 fF per volt per cycle for each input node at
+   slow and fast, 70 C (on the stage as now drawn, whose cells are the
+   same), against about 4.4 fF for the schematic cell alone (note 3.2). Req
+   in place is therefore about 110 to 140 Gohm at 70 C, and with one 1 pF
+   unit as Cf the corner is 1.1 to 1.4 Hz.
+
+   Cf is now two 1 pF units and Cin twenty, so Req Cf doubles and the gain
+   stays 10. The SC cells are unchanged. The stage grows from 1479 by
+   136 um (200,490 um2) to 1532 by 170 um (260,760 um2), and its own
+   sign-off passes DRC, LVS and the planted via fault. At gmin 1e-14 S
+   the highpass bench reads stage 1 at 0.639, 0.603 and 0.641 Hz at tt,
+   slow and fast (extracted), and stage 2 (schematic) at 0.698, 0.713 and
+   0.618 Hz, so stage 2 now sets the row at slow (signoff sim of the DEVLA
+   configuration). The same change quarters the SC resistors' noise power
+   referred to the input. At tt the noise bench reads 49.08 nV/rtHz at
+   9.5 kHz and 6.999 uVrms in the ECG band, of which the SC resistors
+   give 3.97 uV, where it read 9.84 uVrms (CI run of cd0d7c8). That term
+   uses the schematic cell's Req (226 Gohm at tt), and the drawn cells'
+   Req in place is about half of it, so their noise in place is about 1.4
+   times the term. The ecg bench reads 39.87, 39.86 and 39.88 dB at tt,
+   slow and fast, the injection bench 3.47 and 0.38 mV at slow and fast,
+   70 C (stage 1 -2.61 and -0.10 mV), the loops bench 70.7 to 75.9 and
+   52.6 to 56.5 degrees, and the stage-1 closed-loop bandwidth stays
+   64.9 kHz at tt (loops bench), all with the first stage extracted.
 
 4. Preamplifier stages
 ----------------------
@@ -589,8 +626,9 @@ named, unless a note says otherwise.
    and 1572 mV at tt. The same 0.5 V kicks leave no cycle at any of the
    eleven corners below, nor do 2 V kicks at tt, slow and fast (copies of
    that bench outside the configuration, with each corner's models). The
-   degeneration costs CMFB gain, so the output common mode sits 3.5, -10.5 and +13.2 mV from VCM at tt, slow and fast
-   (stage2_recovery bench), against 2.9, -1.1 and +6.1 mV before.
+   degeneration costs CMFB gain, so the output common mode sits 3.5, -10.5
+   and +13.2 mV from VCM at tt, slow and fast (stage2_recovery bench),
+   against 2.9, -1.1 and +6.1 mV before.
 
    The table gives the least margins over the gain band (loops bench,
    extracted first stage, schematic elsewhere; sf and fs crossings from a
@@ -1273,7 +1311,9 @@ named, unless a note says otherwise.
    figure unless stage 2's C1-C2 node starts at 0 V, where a converged
    operating point always leaves it. A run at slow with the fallback forced
    by an .ic, and the schematic run at fast, gave no figure and failed
-   their row.
+   their row. With itl1 of 1000 (note 4.17) the schematic's operating point
+   at fast and 70 C converges through true gmin stepping, and the bench
+   reads 0.61 mV there (signoff sim --schematic, first stage of note 3.8).
 
    The figure also needs cycles to settle. With both phases high at the
    operating point, p, q3 and q4 start at A, about 70 mV below their
@@ -1520,7 +1560,8 @@ the table below through tools/crossings_table.py. The target is not part of
 9.1 Figures at the crossings
    The table below was written by tools/crossings_table.py from the runs
    of ``make -j6 crossings`` with stage 2's lead networks of note 4.17
-   but before its CMFB pair was degenerated (configuration
+   but before its CMFB pair was degenerated, and before the first stage's
+   Cf and Cin were doubled (note 3.8) (configuration
    benches/crossings.toml). The first stage is extracted from
    its layout in every run that contains it (stage1_gain, loops and noise),
    and every other block is its schematic. The carrier, sc_resistor,

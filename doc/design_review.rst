@@ -294,6 +294,12 @@ The review found no fault that blocks a row. It read the SHUNT period at
      - 330 kohm, 6 pF lead per cascode node, degenerated CMFB pair
        (DEVLA design notes, note 4.17).
      - loops and stage2_recovery benches
+   * - 19
+     - Drawn SC cells move about twice the schematic cell's charge; at
+       gmin 1e-14 S the first stage's high-pass is 1.2 to 1.3 Hz.
+     - blocks highpass_corner
+     - Cf two 1 pF units, Cin twenty (DEVLA design notes, note 3.8).
+     - highpass bench at gmin 1e-14 S
 
 Cases worked through without a fault: carrier headroom of every unit and
 cascode at the three corners (smallest margin 71 mV), the self-biased PMOS

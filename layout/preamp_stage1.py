@@ -49,11 +49,13 @@ UNITS = {
     "sink": 8,
 }
 
-# MIM side in um and unit counts (input and feedback units per side)
+# MIM side in um and unit counts (input and feedback units per side); Cf is
+# two units because the drawn SC cells move about twice the schematic cell's
+# charge per volt, and one unit left the high-pass at 1.3 Hz (design note 3.8)
 CAP = {
     "unit":        22.2,
-    "input_units": 10,
-    "fb_units":    1,
+    "input_units": 20,
+    "fb_units":    2,
     "load":        60.0,
     "sense":       9.8,
     "sc":          2.0,

@@ -125,7 +125,9 @@ xncmdumpc  cmdump  vcn     dumpx   VSS   sky130_fd_pr__nfet_01v8 w=22.4 l=4 ad=6
 * ------------------------------------------------------------------------------
 * Feedback network
 * ------------------------------------------------------------------------------
-* Cin is ten Cf units per side
+* Cf is two 1 pF units per side: the drawn SC cells move about twice the
+* schematic cell's charge per volt, and one unit left the high-pass at 1.3 Hz
+* (design note 3.8). Cin is twenty units, ten times Cf, for a gain of 10.
 xcina0    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2 $ 1 pF unit
 xcina1    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcina2    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -136,6 +138,16 @@ xcina6    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcina7    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcina8    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcina9    INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina10   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina11   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina12   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina13   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina14   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina15   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina16   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina17   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina18   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcina19   INP     ga      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcinb0    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcinb1    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcinb2    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
@@ -146,8 +158,20 @@ xcinb6    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcinb7    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcinb8    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xcinb9    INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfa      ga      OUTN    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcfb      gb      OUTP    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb10   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb11   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb12   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb13   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb14   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb15   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb16   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb17   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb18   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcinb19   INN     gb      sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfa0     ga      OUTN    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfa1     ga      OUTN    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfb0     gb      OUTP    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcfb1     gb      OUTP    sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 
 * bias resistors and settle switches
 * Every switch on ga and gb is a transmission gate of equal N and P devices,

@@ -172,5 +172,5 @@ and 469 CPU-minutes, with the testmode runs at 28.6 to 29.7 minutes and the
 chain runs at 39.9 to 43.3, so this machine's speed varies by about a third
 between runs.
 
-The drawn first stage measures 200,490 um2 (`signoff run
+The drawn first stage measures 260,760 um2 (`signoff run
 signoff/preamp_stage1.toml`, area of the top cell).
