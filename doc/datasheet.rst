@@ -12,11 +12,11 @@ DEVLA acquires one ECG lead and the thoracic impedance of a wearable chest
 patch through the same two electrodes (RA, LA). A 9.5 kHz square carrier of
 up to 1.5 uA is driven through the electrodes by a 4-bit commutated current
 source. A two-stage capacitive-feedback preamplifier gains the ECG and the
-carrier by 40 dB. The ECG path low-passes the preamplifier output at 150 Hz.
-The respiration path demodulates it with passive I and Q switches and
-low-passes each product at 100 Hz, so that a breathing change of 0.1 to
-1 ohm on the 4.5 kohm electrode baseline appears at the I output with about
-37 dB of gain.
+carrier by 40 dB. The ECG path low-passes the preamplifier output at 150 Hz
+without load. The respiration path demodulates it with passive I and Q
+switches and low-passes each product at 100 Hz without load, so that a
+breathing change of 0.1 to 1 ohm on the 4.5 kohm electrode baseline
+appears at the I output with about 37 dB of gain.
 
 Each preamplifier stage is biased by a four-capacitor switched-capacitor
 (SC) resistor clocked at 1 kHz, which sets a sub-hertz high-pass without a
@@ -83,6 +83,9 @@ Electrode baseline (RA to LA)          4.5                    kohm
 ECG at the electrodes                  0.5 to 4               mV peak
 Load on each output                    2                      pF
 =====================================  =====================  =======
+
+The load on each output adds to the low-pass's integrating capacitor, so
+the 2 pF load lowers both low-pass corners.
 
 4. Electrical characteristics
 -----------------------------

@@ -3,20 +3,20 @@
 DEVLA is a single-lead ECG and impedance-respiration front end for a wearable
 chest patch, built from the 1.8 V devices of SKY130 and run from 1.6 to 2.0 V
 over 0 to 70 C. Two electrodes (RA, LA) carry the ECG and a 9.5 kHz square
-carrier current of up to 1.5 uA. A two-stage capacitive-feedback
-preamplifier, biased by four-capacitor switched-capacitor resistors, gains
-both by 40 dB. The ECG path low-passes the preamplifier output at 150 Hz, and
+carrier current of up to 1.5 uA. A two-stage capacitive-feedback preamplifier,
+biased by four-capacitor switched-capacitor resistors, gains both by 40 dB.
+The ECG path low-passes the preamplifier output at 150 Hz without load, and
 the respiration path demodulates it with passive I and Q switches and
-low-passes each product at 100 Hz, so that a breathing change of 0.1 to 1 ohm
-on the 4.5 kohm electrode baseline appears at the I output with about 37 dB of
-gain. A test pin places an on-chip resistor across the inputs, and a
-SystemVerilog sequencer steps it every 16 PH1 cycles, so that a tester can
-check the respiration gain without electrodes. The first stage, with its SC
-resistors and input capacitors, is drawn by `layout/preamp_stage1.py` and
-checked in Magic and netgen. A Python model of errors and noise (`model/`)
-is fitted at each corner to block runs and compared with the transistors.
-The datasheet is `doc/datasheet.rst`, and the design failures met on the
-way, with their causes and fixes, are in `doc/design_notes.rst`.
+low-passes each product at 100 Hz without load, so that a breathing change of
+0.1 to 1 ohm on the 4.5 kohm electrode baseline appears at the I output with
+about 37 dB of gain. A test pin places an on-chip resistor across the inputs,
+and a SystemVerilog sequencer steps it every 16 PH1 cycles, so that a tester
+can check the respiration gain without electrodes. The first stage, with its
+SC resistors and input capacitors, is drawn by `layout/preamp_stage1.py` and
+checked in Magic and netgen. A Python model of errors and noise (`model/`) is
+fitted at each corner to block runs and compared with the transistors. The
+datasheet is `doc/datasheet.rst`, and the design failures met on the way, with
+their causes and fixes, are in `doc/design_notes.rst`.
 
 ## 1. Block diagram
 
