@@ -465,26 +465,25 @@ named, unless a note says otherwise.
    The loops bench holds the stage-2 loops at the full-code swing but runs
    at the nominal draw alone. ``make loops_mismatch`` runs it under 30
    fixed-seed mismatch samples at tt, and the table gives the least
-   margins over each loop's gain band (loops bench, extracted first stage,
-   schematic elsewhere, stage 2 with the lead networks of note 4.17 but
-   before its CMFB pair was degenerated, made by ``make loops_mismatch
-   JOBS=4``).
+   margins over each loop's gain band (loops bench, extracted first stage
+   of note 3.8, schematic elsewhere, stage 2 as in note 4.17, made by
+   ``make loops_mismatch JOBS=3``).
 
    ======================  ========  =======  =======  ========  ============
    Loop                    Least     Mean     Sigma    Greatest  Least at
    ======================  ========  =======  =======  ========  ============
-   stage 1, differential   94.53     94.71    0.11     95.01     sample 11
-   stage 1, common mode    58.71     60.96    1.35     64.21     sample 20
-   stage 2, differential   72.66     76.05    1.07     77.04     sample 15
-   stage 2, common mode    58.02     61.20    1.23     63.69     sample 17
-   stage 2 at 0.68 V, DM   72.69     76.34    1.24     77.74     sample 15
-   stage 2 at 0.68 V, CM   58.84     62.01    1.23     64.54     sample 17
-   worst signal loop       72.66     76.05    1.07     77.04     sample 15
-   worst common mode       58.02     60.40    1.05     62.55     sample 17
+   stage 1, differential   94.21     94.46    0.12     94.83     sample 23
+   stage 1, common mode    61.59     64.28    1.89     68.26     sample 12
+   stage 2, differential   73.37     75.57    1.17     77.11     sample 2
+   stage 2, common mode    53.72     54.70    0.33     55.23     sample 18
+   stage 2 at 0.68 V, DM   73.38     75.83    1.38     77.78     sample 2
+   stage 2 at 0.68 V, CM   54.39     55.42    0.37     56.06     sample 18
+   worst signal loop       73.37     75.57    1.17     77.11     sample 2
+   worst common mode       53.72     54.70    0.33     55.23     sample 18
    ======================  ========  =======  =======  ========  ============
 
    The operating points differ from sample to sample (each stage-2 output
-   from 0.869 to 0.925 V, sigma 12 to 13 mV), so mismatch acts on every
+   from 0.854 to 0.954 V, sigma 24 mV), so mismatch acts on every
    sample. Every loop holds the 45 degrees of the stability rows.
    Each sample takes about 100 CPU-seconds, far above the 2 CPU-minutes
    that a row may add to the CI run, so the figure has no row and is kept
@@ -1559,11 +1558,10 @@ the table below through tools/crossings_table.py. The target is not part of
 
 9.1 Figures at the crossings
    The table below was written by tools/crossings_table.py from the runs
-   of ``make -j6 crossings`` with stage 2's lead networks of note 4.17
-   but before its CMFB pair was degenerated, and before the first stage's
-   Cf and Cin were doubled (note 3.8) (configuration
-   benches/crossings.toml). The first stage is extracted from
-   its layout in every run that contains it (stage1_gain, loops and noise),
+   of ``make -j6 crossings`` with stage 2 as in note 4.17 and the first
+   stage of note 3.8 (configuration benches/crossings.toml). The first
+   stage is extracted from its layout in every run that contains it
+   (stage1_gain, loops and noise),
    and every other block is its schematic. The carrier, sc_resistor,
    stage2_loaded, filters_ecg, filters_baseband and testnet_check benches
    do not contain the first stage. The carrier figures come from the 30
@@ -1581,14 +1579,14 @@ the table below through tools/crossings_table.py. The target is not part of
    carrier_source  carrier           supply_ua              uA       3.419 to 3.595   3.479 to 3.631   3.534 to 3.694   3.423 to 3.597   none
    sc_resistor     sc_resistor       charge_per_volt_ff     fF       4.296            3.664            5.034            3.604            none
    sc_resistor     sc_resistor       req_gohm               Gohm     232.8            272.9            198.7            277.5            none
-   preamp_stage1   stage1_gain       gain_db                dB       19.96            19.94            19.96            19.96            19.5 to 20.5    pass
-   preamp_stage1   stage1_gain       bandwidth_khz          kHz      69.14            50.07            50.84            72.02            none
-   preamp_stage2   stage2_loaded     gain_db                dB       19.98            19.98            20               19.98            19.5 to 20.5    pass
-   preamp_stage2   stage2_loaded     stage2_supply_ua       uA       8.063            8.365            8.556            8.063            none
-   stability       loops             signal_pm_deg          deg      75.59            77.31            71.77            76.94            >= 45           pass
-   stability       loops             common_mode_pm_deg     deg      61.07            58.61            61.47            58.66            >= 45           pass
-   stability       loops             stage1_bw_hz           kHz      70.8             50.9             51.99            73.67            none
-   stability       loops             stage2_bw_hz           kHz      41.41            47.11            32.39            50.63            none
+   preamp_stage1   stage1_gain       gain_db                dB       19.97            19.96            19.97            19.97            19.5 to 20.5    pass
+   preamp_stage1   stage1_gain       bandwidth_khz          kHz      68.96            50.96            50.55            72.94            none
+   preamp_stage2   stage2_loaded     gain_db                dB       19.98            19.98            19.96            19.98            19.5 to 20.5    pass
+   preamp_stage2   stage2_loaded     stage2_supply_ua       uA       8.065            8.359            8.547            8.064            none
+   stability       loops             signal_pm_deg          deg      75.78            76.95            72.02            76.71            >= 45           pass
+   stability       loops             common_mode_pm_deg     deg      54.93            53.21            55.68            53.2             >= 45           pass
+   stability       loops             stage1_bw_hz           kHz      70.22            51.62            51.44            74.24            none
+   stability       loops             stage2_bw_hz           kHz      41.44            47.09            32.37            50.66            none
    ecg_lpf         filters_ecg       gain_10hz_db           dB       -0.03437         -0.02836         -0.03575         -0.0306          none
    ecg_lpf         filters_ecg       corner_hz              Hz       154.9            149.4            124.2            173.3            none
    ecg_lpf         filters_ecg       carrier_gain_shift_db  dB       -0.02165         0.005366         -0.03223         -0.01793         none
@@ -1599,13 +1597,13 @@ the table below through tools/crossings_table.py. The target is not part of
    baseband_lpf    filters_baseband  drift_mv               mV       0.01             -0.0149          -0.0117          -0.0316          none
    test_network    testnet_check     r_step_ohm             ohm      44.37            37.89            50.25            37.99            none
    test_network    testnet_check     r_step_resistors_ohm   ohm      44.53            37.9             50.26            38.15            none
-   preamplifier    noise             density_9k5_nv         nV/rtHz  47.82            49.54            54.26            45.97            <= 60           pass
-   preamplifier    noise             ecg_band_uv            uVrms    9.287            10.25            10.24            9.308            <= 6 (stretch)  miss all
+   preamplifier    noise             density_9k5_nv         nV/rtHz  48.04            48.73            53.73            45.42            <= 60           pass
+   preamplifier    noise             ecg_band_uv            uVrms    6.8              6.97             7.405            6.558            <= 6 (stretch)  miss all
    ==============  ================  =====================  =======  ===============  ===============  ===============  ===============  ==============  ========
 
    Every binding row that a block bench carries holds at every crossing.
    The stretch row ecg_band_noise misses at every crossing by about as much
-   as at the sign-off corners. The test-network step stays within 0.5 % of
+   as at the sign-off corners (6.56 to 7.41 uVrms). The test-network step stays within 0.5 % of
    the resistors alone, the baseband step gain within 0.2 % of its
    baseline ratio, and the ECG low-pass's 10 Hz gain within 0.04 dB.
 
@@ -1662,22 +1660,23 @@ the table below through tools/crossings_table.py. The target is not part of
    crossing with 6.7 % to spare. The run took 1669 CPU-seconds.
 
    The table above predates that compensation. The loops bench in the
-   runs of note 9.1, and in the CI run of d8b49bb at the sign-off corners,
-   gives the following bandwidths (extracted first stage).
+   runs of note 9.1, and in signoff sim of the DEVLA configuration at the
+   sign-off corners (the same tree), gives the following bandwidths
+   (extracted first stage).
 
    ==============  ===============  ===============
    Corner          Stage 1 (kHz)    Stage 2 (kHz)
    ==============  ===============  ===============
-   tt              61.4             40.1
-   slow            62.6             34.5
-   fast            56.8             47.0
-   slow_cold_typ   66.4             41.2
-   fast_hot_low    51.7             46.4
-   fast_rc_high    49.8             32.3
-   slow_rc_low     70.8             50.0
+   tt              64.9             40.5
+   slow            66.2             34.6
+   fast            58.1             47.7
+   slow_cold_typ   70.2             41.4
+   fast_hot_low    51.6             47.1
+   fast_rc_high    51.4             32.4
+   slow_rc_low     74.2             50.7
    ==============  ===============  ===============
 
-   Stage 1 moves by -19 % and +15 % from tt at fast_rc_high and
+   Stage 1 moves by -21 % and +14 % from tt at fast_rc_high and
    slow_rc_low, and stage 2 by -20 % and +25 %.
 
 9.3 Stage-1 input node at 70 C in held benches
@@ -1695,10 +1694,14 @@ the table below through tools/crossings_table.py. The target is not part of
    0.976 and 0.768 V at slow_cold_typ, fast_hot_low, fast_rc_high and
    slow_rc_low, equal to its output common mode, and its bandwidth
    (51.2 kHz at fast_hot_low, 49.95 kHz at fast_rc_high) agrees with the
-   loops bench's within 1 kHz. The noise bench still takes all eight of its
-   operating points at slow_cold_typ, and four at slow_rc_low, from the
-   transient fallback (stage-1 input 0.850 V at slow_cold_typ), so its
-   figures at those two crossings are the fallback's.
+   loops bench's within 1 kHz. In the runs of note 9.1 every one of the
+   noise bench's eight operating points converges through gmin stepping at
+   all four crossings, and it reads the stage-1 input at 0.768, 0.806,
+   0.976 and 0.768 V, as the stage1_gain bench does. In the earlier runs,
+   before stage 2's lead networks and degenerated pair (note 4.17) and the
+   first stage of note 3.8, all eight at slow_cold_typ and four at
+   slow_rc_low came from the transient fallback (stage-1 input 0.850 V at
+   slow_cold_typ). Which of those changes moved them was not run apart.
 
 9.4 Run cost
    The CPU time of each run of ``make -j6 crossings`` (note 9.1) is given
@@ -1708,25 +1711,24 @@ the table below through tools/crossings_table.py. The target is not part of
    ================  =============  ============  ============  ===========  ===========
    CPU (s)           slow_cold_typ  fast_hot_low  fast_rc_high  slow_rc_low  First stage
    ================  =============  ============  ============  ===========  ===========
-   carrier           141            138           133           144          absent
-   sc_resistor       27             30            29            27           absent
-   stage1_gain       20             19            22            24           extracted
-   stage2_loaded     129            123           146           138          absent
-   loops             85             90            87            88           extracted
-   filters_ecg       57             53            54            57           absent
-   filters_baseband  140            145           134           122          absent
-   testnet_check     2              2             2             3            absent
-   noise             396            162           151           442          extracted
-   total             996            764           759           1045
+   carrier           114            116           111           121          absent
+   sc_resistor       27             25            29            26           absent
+   stage1_gain       31             20            21            22           extracted
+   stage2_loaded     191            179           211           180          absent
+   loops             93             82            80            89           extracted
+   filters_ecg       75             80            80            78           absent
+   filters_baseband  183            193           175           164          absent
+   testnet_check     2              2             2             2            absent
+   noise             199            181           179           191          extracted
+   total             915            879           888           874
    ================  =============  ============  ============  ===========  ===========
 
-   The 36 runs took 3563 CPU-seconds (59.4 CPU-minutes) and 645 s of wall
-   time with six runs at a time. The same runs with three at a time, before
-   the loops bench broke the output devices, took 1538 CPU-seconds, and
-   every bench but loops took about twice as long here, so most of the rise
-   is the machine's load. The loops bench now takes about 90 s a run
-   against 28. The carrier runs hold 30 samples each. The two testmode runs of 9.2 took 2026 CPU-seconds at tt and
-   2138 at fast_rc_high, and are not part of the target.
+   The 36 runs took 3556 CPU-seconds (59.3 CPU-minutes) and 610 s of wall
+   time with six runs at a time. The loops bench, which breaks each
+   amplifier at its output devices, takes 80 to 93 s a run. The carrier
+   runs hold 30 samples each. The two testmode runs of 9.2 took 2026
+   CPU-seconds at tt and 2138 at fast_rc_high, and are not part of the
+   target.
 
 10. Model of errors and noise
 -----------------------------
