@@ -119,38 +119,38 @@ that the row does not state.
    * - ecg_gain
      - 39 to 41
      - dB
-     - 39.82
-     - 39.85
-     - 39.85
-     - 39.82
-     - 39.85
+     - 39.86
+     - 39.87
+     - 39.88
+     - 39.86
+     - 39.88
      - schematic
    * - resp_gain
      - 34 to 40
      - dB
-     - 36.85
-     - 37.24
-     - 37.49
-     - 36.85
-     - 37.49
+     - 36.75
+     - 37.17
+     - 37.45
+     - 36.75
+     - 37.45
      - schematic
    * - highpass_corner
      - at most 1
      - Hz
-     - 0.8453
-     - 0.8495
-     - 0.8311
-     - 0.8311
-     - 0.8495
+     - 0.713
+     - 0.6982
+     - 0.6414
+     - 0.6414
+     - 0.713
      - schematic
    * - input_noise_9k5
      - at most 60
      - nV/rtHz
-     - 50.9
-     - 49.58
-     - 49.09
-     - 49.09
-     - 50.9
+     - 50.55
+     - 49.08
+     - 48.36
+     - 48.36
+     - 50.55
      - schematic
    * - carrier_imbalance
      - -50 to 50
@@ -164,83 +164,83 @@ that the row does not state.
    * - input_dc_shift
      - at most 20
      - mV
-     - 3.463 (temp=70)
+     - 3.475 (temp=70)
      - n/a
-     - 0.5332 (temp=70)
-     - 0.5332
-     - 3.463
+     - 0.3761 (temp=70)
+     - 0.3761
+     - 3.475
      - schematic
    * - testmode_amplitude
      - -15 to 15
      - %
-     - -5.604
-     - 1.47
-     - 6.037
-     - -5.604
-     - 6.037
+     - -6.673
+     - 0.7497
+     - 5.505
+     - -6.673
+     - 5.505
      - schematic
    * - supply_current
      - at most 30
      - uA
      - n/a
-     - 24.68
+     - 24.67
      - n/a
-     - 24.68
-     - 24.68
+     - 24.67
+     - 24.67
      - schematic
    * - function_ecg_with_carrier
      - 39 to 41
      - dB
-     - 39.65
-     - 39.74
-     - 39.75
-     - 39.65
-     - 39.75
+     - 39.72
+     - 39.76
+     - 39.82
+     - 39.72
+     - 39.82
      - schematic
    * - function_largest_ecg
      - 34 to 40
      - dB
      - n/a
-     - 37.24 (ecg_mv=4)
+     - 37.17 (ecg_mv=4)
      - n/a
-     - 37.24
-     - 37.24
+     - 37.17
+     - 37.17
      - schematic
    * - stability_signal
      - at least 45
      - deg
-     - 77.33
-     - 77.42
-     - 77.93
-     - 77.33
-     - 77.93
+     - 70.75
+     - 75.94
+     - 75.6
+     - 70.75
+     - 75.94
      - schematic
    * - stability_common_mode
      - at least 45
      - deg
-     - 62.61
-     - 60.66
-     - 58.61
-     - 58.61
-     - 62.61
+     - 56.48
+     - 54.65
+     - 52.6
+     - 52.6
+     - 56.48
      - schematic
    * - startup
      - at most 100
      - ms
      - 11.72
-     - 11.65
-     - 11.57
-     - 11.57
+     - 11.68
+     - 11.6
+     - 11.6
      - 11.72
      - schematic
    * - model_agreement
      - -1 to 1
      - dB
-     - 0.3084
-     - 0.1598
-     - 0.05271
-     - 0.05271
-     - 0.3084
+     - 0.4623
+     - 0.2659
+     - 0.1294
+     - 0.1294
+     - 0.4623
      - model
    * - logic_bench
      - at most 0
@@ -281,61 +281,70 @@ that the row does not state.
    * - ecg_band_noise (stretch)
      - at most 6
      - uVrms
-     - 9.395
-     - 9.84
-     - 10.13
-     - 9.395
-     - 10.13
+     - 7.043
+     - 7
+     - 6.922
+     - 6.922
+     - 7.043
      - schematic
    * - ecg_cmrr (stretch)
      - at least 70
      - dB
      - n/a
-     - 73.32 to 94.9 (30 samples)
+     - 76.61 to 102.7 (30 samples)
      - n/a
-     - 73.32
-     - 94.9
+     - 76.61
+     - 102.7
      - schematic
    * - resp_resolution (stretch)
      - at most 0.1
      - ohm
-     - 0.2823
-     - 0.2696
-     - 0.2585
-     - 0.2585
-     - 0.2823
+     - 0.2813
+     - 0.2693
+     - 0.2582
+     - 0.2582
+     - 0.2813
      - model
    * - carrier_crosstalk (stretch)
      - none
      - dB
-     - -21.3
+     - -32.4
      - -17.6
-     - -17.31
-     - -21.3
-     - -17.31
+     - -17.3
+     - -32.4
+     - -17.3
      - model
    * - stage2_loaded_gain
      - 19.5 to 20.5
      - dB
+     - 19.97
      - 19.98
+     - 19.97
+     - 19.97
      - 19.98
-     - 19.93
-     - 19.93
-     - 19.98
+     - schematic
+   * - stage2_cm_recovery
+     - at most 5
+     - mV
+     - 0.1754
+     - 0.1903
+     - 0.2011
+     - 0.1754
+     - 0.2011
      - schematic
    * - model_preamp_gain
      - 39 to 41
      - dB
-     - 39.95
-     - 39.95
-     - 39.95
-     - 39.95
-     - 39.95
+     - 39.97
+     - 39.97
+     - 39.96
+     - 39.96
+     - 39.97
      - model
 
 .. end of results
 
-The run is the CI run of ``.ci/run`` in a fresh clone of commit cd0d7c8
+The run is the CI run of ``.ci/run`` in a fresh clone of commit 7a5fb81
 with an empty HOME, whose sign-off of both configurations read SIGNOFF PASS.
 The table was written by tools/results_table.py from that run's
 values.csv.
@@ -461,18 +470,18 @@ stage and schematic elsewhere).
 ======================================  ========  ========  ========  ===========
 Figure                                  slow      tt        fast      Source
 ======================================  ========  ========  ========  ===========
-Preamplifier gain, dB                   39.95     39.95     39.95     model fit
-Stage-1 bandwidth, kHz                  67.2      63.0      57.5      model fit
-Stage-2 bandwidth, kHz                  34.9      40.1      46.9      model fit
-Square-carrier conversion               0.737     0.753     0.766     model
+Preamplifier gain, dB                   39.97     39.97     39.96     model fit
+Stage-1 bandwidth, kHz                  72.5      64.9      58.1      model fit
+Stage-2 bandwidth, kHz                  35.2      40.3      47.5      model fit
+Square-carrier conversion               0.745     0.757     0.769     model
 Full-code carrier, uA                   1.499     1.505     1.504     model fit
-Respiration gain, dB                    37.28     37.48     37.62     model
-Respiration gain, dB                    36.97     37.32     37.56     transistors
-Model less transistors, dB              +0.31     +0.16     +0.05     model_agreement
+Respiration gain, dB                    37.37     37.54     37.67     model
+Respiration gain, dB                    36.91     37.28     37.54     transistors
+Model less transistors, dB              +0.46     +0.27     +0.13     model_agreement
 Carrier amplitude noise, ppm            66.6      63.6      59.8      model fit
-ECG to respiration, uV                  70.7      48.9      52.7      model
-Resolution, ohm                         0.282     0.270     0.259     model
-Crosstalk, dB                           -21.3     -17.6     -17.3     model
+ECG to respiration, uV                  67.3      48.9      52.9      model
+Resolution, ohm                         0.281     0.269     0.258     model
+Crosstalk, dB                           -32.4     -17.6     -17.3     model
 ======================================  ========  ========  ========  ===========
 
 Resolution is the peak-to-peak breathing change whose size at the I output
@@ -542,8 +551,9 @@ below bear on the figures of this datasheet.
 ================================  ===============================================================
 Item                              Reason
 ================================  ===============================================================
-ECG-band noise (stretch)          about 9.4 to 10.2 uVrms against 6, set by the SC resistors' noise through Cin
+ECG-band noise (stretch)          about 6.9 to 7.0 uVrms against 6, set by the stages' own noise and the SC resistors' noise through Cin
 Respiration resolution (stretch)  about 0.26 to 0.28 ohm against 0.1 in the model, set by the carrier source's flicker noise and the baseband low-pass
-CPU budget                        a whole CI run took 390 CPU-minutes against the 150 of the budget
+CPU budget                        a whole CI run took 580 CPU-minutes against the 150 of the budget
+High-pass at tt                   the highpass bench's operating point at tt comes from ngspice's transient fallback; how far that moves the 0.698 Hz figure was not measured
 Floating drains at start-up       while the supply ramps, drains with no DC path rise above the supply in the kit's quasi-static model; the first stage's are not examined
 ================================  ===============================================================

@@ -339,6 +339,13 @@ named, unless a note says otherwise.
    52.6 to 56.5 degrees, and the stage-1 closed-loop bandwidth stays
    64.9 kHz at tt (loops bench), all with the first stage extracted.
 
+   At gmin 1e-14 S the highpass bench's operating point at tt fails every
+   stepping method and comes from ngspice's transient fallback (CI run of
+   7a5fb81), also with itl1 1000 or a .nodeset of both stages' outputs
+   and input nodes; slow and fast converge. SETTLE holds both stages for
+   the first 3 ms and the fit starts at 10 ms, but how far that route
+   moves the tt figure was not measured, and the item stays open.
+
 4. Preamplifier stages
 ----------------------
 
@@ -1817,25 +1824,29 @@ the table below through tools/crossings_table.py. The target is not part of
    which cut its noise from 211 to 13.4 uV from 0.05 to 2 Hz (note 5.4),
    and the carrier's bias and receiver units were lengthened, which took
    the resolution from 0.36 to 0.27 ohm at tt (note 1.9). The model then
-   gives the baseband low-pass 0.10 ohm, the preamplifier 0.054 ohm and a
-   4 mV ECG's leak 0.033 ohm, so those three alone come to about 0.12 ohm
-   before the carrier source's 0.29 ohm is counted. Reaching 0.1 ohm needs
+   gives the baseband low-pass 0.10 ohm, the preamplifier 0.053 ohm and a
+   4 mV ECG's leak 0.036 ohm (CI run of 7a5fb81, tt), so those three alone
+   come to about 0.12 ohm before the carrier source's 0.29 ohm is counted.
+   Reaching 0.1 ohm needs
    the carrier's amplitude noise cut by about three and the baseband's by
    more than two at once. No third attempt was made, and the row stays
-   printed as unmet, with 0.259 ohm at fast as its best figure.
+   printed as unmet, with 0.258 ohm at fast as its best figure.
 
-   No circuit change was made against ecg_band_noise. The noise bench
-   splits the band's noise into the stages' own noise from .noise and the
-   SC resistors' noise, which it adds from each cell's measured Req. At tt
-   these read 5.80 and 7.95 uVrms, 9.84 uVrms in all (CI run of cd0d7c8,
-   extracted first stage). The SC term is the
-   noise current of Req (226 Gohm) integrated through Cin (10 pF) from
-   0.5 Hz, so its power scales as 1/(Req Cin^2). The stages' own 5.80 uV
-   leaves about 1.5 uV for the SC resistors under 6 uV, a power 27 times
-   smaller. With the high-pass corner held (Req Cf constant, Cin ten Cf),
-   that needs Cin and Cf 27 times larger, about 270 pF of MIM a side, and
-   a lower corner gains at most the ratio of the corners. The row stays
-   printed as unmet, with 9.40 uVrms at slow as its best figure.
+   No circuit change was made against ecg_band_noise alone. The first
+   stage's Cin and Cf were doubled for its high-pass (note 3.8), which took
+   the band's noise from 9.84 to 7.00 uVrms at tt. The noise bench splits
+   the band's noise into the stages' own noise from .noise and the SC
+   resistors' noise, which it adds from each cell's measured Req. At tt
+   these read 5.77 and 3.97 uVrms, 7.00 uVrms in all (CI run of 7a5fb81,
+   extracted first stage). The SC term is the noise current of Req
+   (226 Gohm, the schematic cell's) integrated through Cin (20 pF) from
+   0.5 Hz, so its power scales as 1/(Req Cin^2). The stages' own 5.77 uV
+   leaves about 1.6 uV for the SC resistors under 6 uV, a power about 6
+   times smaller. With the high-pass corner held (Req Cf constant, Cin ten
+   Cf), that needs Cin and Cf about 6 times larger, about 120 pF of MIM a
+   side, and the drawn cells' Req in place, about half the schematic's
+   (note 3.8), makes their term about 1.4 times the bench's. The row stays
+   printed as unmet, with 6.92 uVrms at fast as its best figure.
 
 
 11. Planted faults and datasheet curves

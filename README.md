@@ -40,7 +40,7 @@ enters every bench as its extracted netlist.
 
 The table below gives each row of the specification with its figure at each
 corner from the CI run of `.ci/run` (which runs `signoff run
-signoff/devla.toml`) in a fresh clone of commit cd0d7c8 with an empty HOME,
+signoff/devla.toml`) in a fresh clone of commit 7a5fb81 with an empty HOME,
 whose sign-off of both configurations read SIGNOFF PASS. It was written by
 `tools/results_table.py` from that run's `spec/values.csv`. Every bench that
 holds the first stage runs on its netlist extracted from the drawn layout,
@@ -55,30 +55,31 @@ are listed with their reasons in `signoff/pending`, which CI prints.
 
 | Row | Figure (bench.name) | Limit | Unit | tt | slow | fast | Source |
 |---|---|---|---|---|---|---|---|
-| ecg_gain | ecg.gain_db | 39 to 41 | dB | 39.85 | 39.82 | 39.85 | schematic |
-| resp_gain | chain.resp_gain_db | 34 to 40 | dB | 37.24 | 36.85 | 37.49 | schematic |
-| highpass_corner | highpass.corner_hz | at most 1 | Hz | 0.8495 | 0.8453 | 0.8311 | schematic |
-| input_noise_9k5 | noise.density_9k5_nv | at most 60 | nV/rtHz | 49.58 | 50.9 | 49.09 | schematic |
+| ecg_gain | ecg.gain_db | 39 to 41 | dB | 39.87 | 39.86 | 39.88 | schematic |
+| resp_gain | chain.resp_gain_db | 34 to 40 | dB | 37.17 | 36.75 | 37.45 | schematic |
+| highpass_corner | highpass.corner_hz | at most 1 | Hz | 0.6982 | 0.713 | 0.6414 | schematic |
+| input_noise_9k5 | noise.density_9k5_nv | at most 60 | nV/rtHz | 49.08 | 50.55 | 48.36 | schematic |
 | carrier_imbalance | carrier.imbalance_na | -50 to 50 | nA | -22.69 to 30.92 (3sigma of 30 samples) | n/a | n/a | schematic |
-| input_dc_shift | injection.dc_shift_mv | at most 20 | mV | n/a | 3.463 (temp=70) | 0.5332 (temp=70) | schematic |
-| testmode_amplitude | testmode.amplitude_error_pct | -15 to 15 | % | 1.47 | -5.604 | 6.037 | schematic |
-| supply_current | chain.supply_ua | at most 30 | uA | 24.68 | n/a | n/a | schematic |
-| function_ecg_with_carrier | chain.ecg_gain_db | 39 to 41 | dB | 39.74 | 39.65 | 39.75 | schematic |
-| function_largest_ecg | chain.resp_gain_db | 34 to 40 | dB | 37.24 (ecg_mv=4) | n/a | n/a | schematic |
-| stability_signal | loops.signal_pm_deg | at least 45 | deg | 77.42 | 77.33 | 77.93 | schematic |
-| stability_common_mode | loops.common_mode_pm_deg | at least 45 | deg | 60.66 | 62.61 | 58.61 | schematic |
-| startup | startup.settle_ms | at most 100 | ms | 11.65 | 11.72 | 11.57 | schematic |
-| model_agreement | model.resp_gain_error_db | -1 to 1 | dB | 0.1598 | 0.3084 | 0.05271 | schematic |
+| input_dc_shift | injection.dc_shift_mv | at most 20 | mV | n/a | 3.475 (temp=70) | 0.3761 (temp=70) | schematic |
+| testmode_amplitude | testmode.amplitude_error_pct | -15 to 15 | % | 0.7497 | -6.673 | 5.505 | schematic |
+| supply_current | chain.supply_ua | at most 30 | uA | 24.67 | n/a | n/a | schematic |
+| function_ecg_with_carrier | chain.ecg_gain_db | 39 to 41 | dB | 39.76 | 39.72 | 39.82 | schematic |
+| function_largest_ecg | chain.resp_gain_db | 34 to 40 | dB | 37.17 (ecg_mv=4) | n/a | n/a | schematic |
+| stability_signal | loops.signal_pm_deg | at least 45 | deg | 75.94 | 70.75 | 75.6 | schematic |
+| stability_common_mode | loops.common_mode_pm_deg | at least 45 | deg | 54.65 | 56.48 | 52.6 | schematic |
+| startup | startup.settle_ms | at most 100 | ms | 11.68 | 11.72 | 11.6 | schematic |
+| model_agreement | model.resp_gain_error_db | -1 to 1 | dB | 0.2659 | 0.4623 | 0.1294 | schematic |
 | logic_bench | logic.failures | at most 0 |  | 0 | n/a | n/a | configured |
 | logic_reset | logic.unknown_outputs | at most 0 |  | 0 | n/a | n/a | configured |
 | logic_slack | flow.worst_slack_ns | at least 0 | ns | 0.2134 | n/a | n/a | configured |
 | logic_routing | flow.violations | at most 0 |  | 0 | n/a | n/a | configured |
-| ecg_band_noise (stretch) | noise.ecg_band_uv | at most 6 | uVrms | 9.84 | 9.395 | 10.13 | schematic |
-| ecg_cmrr (stretch) | cmrr.cmrr_50hz_db | at least 70 | dB | 73.32 to 94.9 (30 samples) | n/a | n/a | schematic |
-| resp_resolution (stretch) | model.resolution_ohm | at most 0.1 | ohm | 0.2696 | 0.2823 | 0.2585 | schematic |
-| carrier_crosstalk (stretch) | model.crosstalk_db | none | dB | -17.6 | -21.3 | -17.31 | schematic |
-| stage2_loaded_gain | stage2_loaded.gain_db | 19.5 to 20.5 | dB | 19.98 | 19.98 | 19.93 | schematic |
-| model_preamp_gain | model_fit.preamp_gain_db | 39 to 41 | dB | 39.95 | 39.95 | 39.95 | schematic |
+| ecg_band_noise (stretch) | noise.ecg_band_uv | at most 6 | uVrms | 7 | 7.043 | 6.922 | schematic |
+| ecg_cmrr (stretch) | cmrr.cmrr_50hz_db | at least 70 | dB | 76.61 to 102.7 (30 samples) | n/a | n/a | schematic |
+| resp_resolution (stretch) | model.resolution_ohm | at most 0.1 | ohm | 0.2693 | 0.2813 | 0.2582 | schematic |
+| carrier_crosstalk (stretch) | model.crosstalk_db | none | dB | -17.6 | -32.4 | -17.3 | schematic |
+| stage2_loaded_gain | stage2_loaded.gain_db | 19.5 to 20.5 | dB | 19.98 | 19.97 | 19.97 | schematic |
+| stage2_cm_recovery | stage2_recovery.cm_ripple_mv | at most 5 | mV | 0.1903 | 0.1754 | 0.2011 | schematic |
+| model_preamp_gain | model_fit.preamp_gain_db | 39 to 41 | dB | 39.97 | 39.97 | 39.96 | schematic |
 
 <!-- end of results -->
 
@@ -124,53 +125,56 @@ design notes:
 | `make datasheet_plots` | the datasheet's curves from fresh bench runs |
 | `make area` | the drawn stage's area and the estimate for every other block |
 
-The CI run of section 2 took 3929 s of wall time on 8 cores and
-390 CPU-minutes (387.6 user and 2.0 system, for `.ci/run` and its children
+The CI run of section 2 took 5687 s of wall time on 8 cores and
+580 CPU-minutes (577.4 user and 2.4 system, for `.ci/run` and its children
 as `times` printed it), against a budget of 150 CPU-minutes for the whole run.
 Each ngspice run is one thread, and no other simulation ran on the machine. The
 table gives the wall time of each run longer than 2 minutes, from the run
 folders by `tools/run_times.py`. The 87 runs of its spec check took
-350.7 run-minutes of wall time, the planted faults' runs not counted.
+511.5 run-minutes of wall time, and the planted faults' runs, not counted
+there, 1402 s of the sign-off's wall time.
 
 | Bench | Run | Minutes |
 |---|---|---|
-| chain | fast | 34.3 |
-| chain | slow | 33.0 |
-| chain | tt | 32.3 |
-| chain | tt_ecg_mv_4 | 36.1 |
-| cmrr | tt_sample_23 | 2.0 |
-| ecg | fast | 6.0 |
-| ecg | slow | 5.9 |
-| ecg | tt | 5.6 |
-| highpass | fast | 3.8 |
-| highpass | slow | 4.6 |
-| highpass | tt | 4.2 |
-| injection | fast_temp_70 | 8.1 |
-| injection | slow_temp_70 | 8.5 |
-| startup | fast | 15.7 |
-| startup | slow | 14.2 |
-| startup | tt | 14.7 |
-| testmode | fast | 21.1 |
-| testmode | slow | 22.2 |
-| testmode | tt | 21.9 |
+| chain | fast | 35.7 |
+| chain | slow | 37.9 |
+| chain | tt | 36.9 |
+| chain | tt_ecg_mv_4 | 36.8 |
+| cmrr | each of tt_sample_1 to 30 | 2.7 to 4.0 |
+| ecg | fast | 12.9 |
+| ecg | slow | 12.8 |
+| ecg | tt | 12.4 |
+| highpass | fast | 8.1 |
+| highpass | slow | 8.2 |
+| highpass | tt | 8.8 |
+| injection | fast_temp_70 | 19.5 |
+| injection | slow_temp_70 | 18.9 |
+| noise | fast | 2.6 |
+| noise | slow | 2.9 |
+| noise | tt | 2.9 |
+| stage2_loaded | fast | 2.5 |
+| stage2_loaded | slow | 2.1 |
+| startup | fast | 18.8 |
+| startup | slow | 19.2 |
+| startup | tt | 18.5 |
+| testmode | fast | 26.8 |
+| testmode | slow | 31.2 |
+| testmode | tt | 28.0 |
 
-KLU in place of Sparse 1.3 (design notes, note 6.16) halved the
-whole-chain runs, a 10 us supply ramp took the startup run at fast from 71
-to about 21 minutes (note 6.17), and the chain and startup runs now end at
-27 and 24 ms (notes 6.18 and 7.6). The testmode runs, whose deck did not
-change, took 21.1 to 22.2 minutes against 20.7 to 21.2 in the CI run of
-d8b49bb, which shared the machine with two other runs, so this machine ran
-each run more slowly than then. Against testmode the chain runs fell by
-about 24 % and the startup runs by about 28 %, while the injection runs
-doubled with their later window (note 6.21). The whole-chain benches still
-carry most of the time, because each carrier edge costs about 100 time
-points while the stages slew (notes 6.7 and 6.13), so the budget is still
-missed, and on a 2-core machine the run would need at least 195 minutes.
-A second CI run, of commit 385a2fa, which changes only documents, read the
-same values.csv and SIGNOFF PASS for both configurations, but took 4547 s
-and 469 CPU-minutes, with the testmode runs at 28.6 to 29.7 minutes and the
-chain runs at 39.9 to 43.3, so this machine's speed varies by about a third
-between runs.
+Against the CI run of cd0d7c8 (3929 s, 390 CPU-minutes) the ecg runs rose
+from 5.6 to 6.0 minutes to 12.4 to 12.9, the injection runs from 8.1 and
+8.5 to 18.9 and 19.5, the highpass runs from 3.8 to 4.6 to 8.1 to 8.8,
+the startup runs from 14.2 to 15.7 to 18.5 to 19.2, the testmode runs from
+21.1 to 22.2 to 26.8 to 31.2 and the chain runs from 32.3 to 36.1 to 35.7
+to 37.9. Between the two runs stage 2 gained its lead networks and
+degenerated CMFB pair (design notes, note 4.17), the first stage doubled its
+Cf and Cin (note 3.8) and the highpass bench moved to gmin 1e-14 S; these
+were not timed apart, and a repeat CI run whose tree changed only in its
+documents (385a2fa) once ran a third slower than the run before it. The whole-chain benches
+still carry most of the time, because each carrier edge costs about 100
+time points while the stages slew (notes 6.7 and 6.13), so the budget is
+still missed, and on a 2-core machine the run would need at least 290
+minutes.
 
 The drawn first stage measures 260,760 um2 (`signoff run
 signoff/preamp_stage1.toml`, area of the top cell).
