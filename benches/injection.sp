@@ -70,7 +70,7 @@ injection: first-stage input node DC shift from leakage and charge injection
 * Its leakage scales as 1/rshunt: 1e14 ohm moved the tt shift by 32 mV, so 1e16
 * ohm moves it by about 0.3 mV. At fast and 70 C the operating point needs
 * more than the default 100 Newton iterations per gmin step with stage 2's
-* lead networks and degenerated CMFB pair (design note 4.17), so itl1 is 1000.
+* RC networks and degenerated CMFB pair (design note 4.17), so itl1 is 1000.
 .options gmin=1e-15 abstol=1e-15 chgtol=1e-18 reltol=1e-6 method=gear rshunt=1e16 itl1=1000
 
 * ------------------------------------------------------------------------------

@@ -596,7 +596,7 @@ named, unless a note says otherwise.
       right-half-plane pole, and its phase passes 180 degrees near 70 kHz
       with a gain near 28. The common mode read 37 to 46 degrees.
    #. A series resistor and capacitor from ya and yb to VSS, so that ya is
-      resistive above the lead zero: 100 to 500 kohm with 1 or 2 pF gave 61
+      resistive above the RC zero: 100 to 500 kohm with 1 or 2 pF gave 61
       to 72 degrees differential, but the common-mode phase still came
       within 10 to 41 degrees of 180 between its first two poles and the
       zero at G_cmfb/Cc (17 uS, about 0.58 MHz). With 230 kohm and 2 pF and
@@ -610,7 +610,7 @@ named, unless a note says otherwise.
       the local crossover.
 
    Each cascode node now has 330 um of res_high_po (about 330 kohm) and a
-   6 pF MIM capacitor to VSS. The lead zero sits near 80 kHz, below the
+   6 pF MIM capacitor to VSS. The RC zero sits near 80 kHz, below the
    0.65 MHz where fa starts to follow the output, so the local loop
    integrates once through its crossover near 11 MHz.
 
@@ -619,7 +619,7 @@ named, unless a note says otherwise.
    into a common-mode relaxation oscillation of about 1 V peak to peak near
    90 kHz, and after SETTLE's release it swung rail to rail (a transient of
    stage 2 and its loads from a 10 us supply ramp). The CMFB pair steers
-   fully within about 0.1 V, and the lead capacitor keeps ya slow while Cc
+   fully within about 0.1 V, and the RC capacitor keeps ya slow while Cc
    drags fa above the cascode's cut-off, so a large error grows into a
    limit cycle. A 230 kohm, 2 pF network fell into the same cycle after
    0.5 V common-mode kicks at tt and fast, and 4 pF after a kick in SETTLE
@@ -660,18 +660,18 @@ named, unless a note says otherwise.
 
    The stage-2 loops at the full-code swing (0.34 V a side, PRECHARGE
    asserted) read within 1.5 degrees of these. A 100 nA, 5 ns pulse at tt
-   with the lead network in place settled without ringing, the largest
+   with the RC network in place settled without ringing, the largest
    later excursion being 6 % of the first. The conversion bench moved from
    37.33, 36.97 and 37.57 dB to 37.27, 36.90 and 37.52 dB at tt, slow and
-   fast, because the lead capacitor slows ya while the output slews. The
-   noise bench read 49.61 nV/rtHz at tt against 49.58 with the lead
+   fast, because the RC capacitor slows ya while the output slews. The
+   noise bench read 49.61 nV/rtHz at tt against 49.58 with the RC
    network alone, stage2_loaded reads 19.98, 19.97 and 19.97 dB, and the
    loops bench's closed-loop bandwidths are 65.1 and 40.5 kHz at tt. The
    two capacitors add about 53,000 um2 to stage 2's estimated area. The
    phase margins in notes 4.3, 4.11 and 4.15 come from the closed-loop
    method.
 
-   With the lead networks and the degenerated pair, the injection bench's
+   With the RC networks and the degenerated pair, the injection bench's
    operating point at fast and 70 C failed dynamic gmin, true gmin and
    source stepping within ngspice's default 100 iterations (itl1) and came
    from the transient fallback, so the bench printed no figure and the
@@ -1705,7 +1705,7 @@ the table below through tools/crossings_table.py. The target is not part of
    noise bench's eight operating points converges through gmin stepping at
    all four crossings, and it reads the stage-1 input at 0.768, 0.806,
    0.976 and 0.768 V, as the stage1_gain bench does. In the earlier runs,
-   before stage 2's lead networks and degenerated pair (note 4.17) and the
+   before stage 2's RC networks and degenerated pair (note 4.17) and the
    first stage of note 3.8, all eight at slow_cold_typ and four at
    slow_rc_low came from the transient fallback (stage-1 input 0.850 V at
    slow_cold_typ). Which of those changes moved them was not run apart.

@@ -291,7 +291,7 @@ The review found no fault that blocks a row. It read the SHUNT period at
      - Stage 2's local Cc loop had 9 degrees differential and 31 common
        mode, unseen by the closed-loop bench.
      - blocks stability
-     - 330 kohm, 6 pF lead per cascode node, degenerated CMFB pair
+     - 330 kohm, 6 pF RC network per cascode node, degenerated CMFB pair
        (DEVLA design notes, note 4.17).
      - loops and stage2_recovery benches
    * - 19

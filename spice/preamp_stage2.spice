@@ -88,14 +88,14 @@ xccn      OUTN    fb      sky130_fd_pr__cap_mim_m3_1 w=48.5 l=48.5
 
 * Above gm_cas/Cc (about 0.65 MHz) Cc ties fa to the output, so the cascode
 * current follows the output and a purely capacitive ya would integrate it a
-* second time. The lead network makes ya resistive from about 80 kHz, so the
+* second time. The RC network makes ya resistive from about 80 kHz, so the
 * loop through Cc, the cascode and the output device integrates once through
 * its crossover near 10 MHz. R sets that crossover, gm_cas gm_out R / Cout,
 * and with ya's own 60 fF a pole near 8 MHz.
-xrleada   ya      leada   VSS   sky130_fd_pr__res_high_po w=0.35 l=330 $ about 330 kohm
-xcleada   leada   VSS     sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4 $ 6 pF, lead zero near 80 kHz
-xrleadb   yb      leadb   VSS   sky130_fd_pr__res_high_po w=0.35 l=330
-xcleadb   leadb   VSS     sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
+xrza      ya      za      VSS   sky130_fd_pr__res_high_po w=0.35 l=330 $ about 330 kohm
+xcza      za      VSS     sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4 $ 6 pF, RC zero near 80 kHz
+xrzb      yb      zb      VSS   sky130_fd_pr__res_high_po w=0.35 l=330
+xczb      zb      VSS     sky130_fd_pr__cap_mim_m3_1 w=54.4 l=54.4
 
 * ------------------------------------------------------------------------------
 * Common-mode feedback
@@ -116,7 +116,7 @@ xcmsetnp  cms     settleb OUTN    VDD   sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad
 * Each CMFB device has its own 200 nA tail and the two sources are joined by
 * 1 Mohm, so the pair stays linear over about 0.2 V of common-mode error. A pair
 * that steers fully within 0.1 V let a common-mode kick grow into a limit cycle
-* through the cascode nodes' lead networks.
+* through the cascode nodes' RC networks.
 xcmtaila  cmta    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 $ 200 nA
 xcmtailb  cmtb    IREF    VDD     VDD   sky130_fd_pr__pfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 xrcmdeg   cmta    cmtb    VSS   sky130_fd_pr__res_high_po w=0.35 l=1000 $ about 1 Mohm, gm R/2 near 1.5

@@ -166,7 +166,7 @@ from 5.6 to 6.0 minutes to 12.4 to 12.9, the injection runs from 8.1 and
 8.5 to 18.9 and 19.5, the highpass runs from 3.8 to 4.6 to 8.1 to 8.8,
 the startup runs from 14.2 to 15.7 to 18.5 to 19.2, the testmode runs from
 21.1 to 22.2 to 26.8 to 31.2 and the chain runs from 32.3 to 36.1 to 35.7
-to 37.9. Between the two runs stage 2 gained its lead networks and
+to 37.9. Between the two runs stage 2 gained its RC networks and
 degenerated CMFB pair (design notes, note 4.17), the first stage doubled its
 Cf and Cin (note 3.8) and the highpass bench moved to gmin 1e-14 S; these
 were not timed apart, and a repeat CI run whose tree changed only in its
