@@ -1610,9 +1610,10 @@ the table below through tools/crossings_table.py. The target is not part of
 
    Every binding row that a block bench carries holds at every crossing.
    The stretch row ecg_band_noise misses at every crossing by about as much
-   as at the sign-off corners (6.56 to 7.41 uVrms). The test-network step stays within 0.5 % of
-   the resistors alone, the baseband step gain within 0.2 % of its
-   baseline ratio, and the ECG low-pass's 10 Hz gain within 0.04 dB.
+   as at the sign-off corners (6.56 to 7.41 uVrms). The test-network step
+   stays within 0.5 % of the resistors alone, the baseband step gain within
+   0.2 % of its baseline ratio, and the ECG low-pass's 10 Hz gain within
+   0.04 dB.
 
 9.2 Stage bandwidths with heat and high passives
    The stage bandwidths move further at the crossings than at the sign-off

@@ -169,12 +169,13 @@ the startup runs from 14.2 to 15.7 to 18.5 to 19.2, the testmode runs from
 to 37.9. Between the two runs stage 2 gained its RC networks and
 degenerated CMFB pair (design notes, note 4.17), the first stage doubled its
 Cf and Cin (note 3.8) and the highpass bench moved to gmin 1e-14 S; these
-were not timed apart, and a repeat CI run whose tree changed only in its
-documents (385a2fa) once ran a third slower than the run before it. The whole-chain benches
-still carry most of the time, because each carrier edge costs about 100
-time points while the stages slew (notes 6.7 and 6.13), so the budget is
-still missed, and on a 2-core machine the run would need at least 290
-minutes.
+were not timed apart. In a repeat CI run whose tree changed only in its
+documents (385a2fa) the testmode runs took about a third longer than in the
+run before it, so the machine's speed alone moves these times. The
+whole-chain benches still carry most of the time, because each carrier edge
+costs about 100 time points while the stages slew (notes 6.7 and 6.13), so
+the budget is still missed, and on a 2-core machine the run would need at
+least 290 minutes.
 
 The drawn first stage measures 260,760 um2 (`signoff run
 signoff/preamp_stage1.toml`, area of the top cell).
